@@ -1,0 +1,61 @@
+# bei-thresh
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bei_thresh.toml
+BLOCK_CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_hot ss_cold_hv ff_hot_lv
+BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
+
+.PHONY: all test typ slow fast corners crossings blocks gmid models array signoff pending clean
+
+all: test typ
+
+# measurement code tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# generated array netlist
+array: cells/thresh_array.spice
+
+cells/thresh_array.spice: thresh/array_map.py thresh/array_netlist.py
+	$(PYTHON) -m thresh.array_netlist
+
+# gm/ID tables at tt, ss_cold and ff_hot
+gmid:
+	$(PYTHON) -m thresh.gmid --out build/gmid
+
+# model headers for the block benches
+models:
+	$(PYTHON) -m thresh.corner --out build/models
+
+# 256-code DC sweep at typical, transfer plot
+typ:
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0
+	$(PYTHON) -m thresh.plot transfer build/signoff/bei_thresh.sim.linearity/spec/linearity/tt/transfer.csv build/transfer_tt.png
+
+# every channel bench, nominal, at one corner set
+slow:
+	for bench in linearity loop wake noise; do $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold --samples 0 || exit 1; done
+
+fast:
+	for bench in linearity loop wake noise supply; do $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --samples 0 || exit 1; done
+
+corners: typ slow fast
+
+# block benches at the three corners and at the crossings
+blocks: models
+	$(PYTHON) -m thresh.blocks $(BLOCK_CORNERS) -- $(BLOCK_BENCHES)
+
+crossings: models
+	$(PYTHON) -m thresh.blocks $(CROSSINGS) -- $(BLOCK_BENCHES)
+
+# whole sign-off of the channel configuration
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+linearity: 256-code DC sweep of the channel
+.include $ROOT/cells/thresh_channel.spice
+.include $ROOT/benches/code_pins.spice
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iiref 0 iref 5u
+riref iref 0 20meg
+
+* enables through their drivers' output resistance
+venable enable_src 0 {vdd}
+renable enable_src bias_en 1k
+vclamp clamp_src 0 0
+rclamp clamp_src clamp 1k
+
+* code bits from the swept code k
+vcode k 0 0
+xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code
+
+* channel with its comparator load
+xdut vdd 0 iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn thresh_channel
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+set num_threads=1
+save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tail) v(xdut.xcore.vbp)
+dc vcode 0 255 1
+let vth = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata linearity_sweep.dat vth v(vdd) v(xdut.suma) v(xdut.sumb) v(outp) v(outn) v(xdut.xcore.xota.tail)
+.endc
+.end

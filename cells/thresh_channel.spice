@@ -1,0 +1,49 @@
+* thresh_channel
+
+.subckt thresh_channel vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7
++ outp outn
+xcore vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn
++ suma sumb thresh_core
+xfeedback suma sumb outp outn vss thresh_feedback
+.ends thresh_channel
+
+* feedback pair
+.subckt thresh_feedback suma sumb outp outn vss
+* Rf w 2.85 um keeps the pair's mismatch under 0.3 mV of offset
+xrfa suma outn vss sky130_fd_pr__res_high_po w=2.85 l=96
+xrfb sumb outp vss sky130_fd_pr__res_high_po w=2.85 l=96
+* Cf near the summing-node capacitance for about 60 degrees of margin
+xcfa suma outn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfb sumb outp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+.ends thresh_feedback
+
+* blocks between the pins and the feedback pair
+.subckt thresh_core vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7
++ outp outn suma sumb
+
+* supply header and biases
+xheader vdd vss bias_en vdda thresh_header
+xbias vdd vdda vss iref bias_en vbp vbpc vcm ib_n ib_p ib_pc ib_cm thresh_bias
+
+* switch drivers and source array
+xdriver vdd vss bias_en code0 code1 code2 code3 code4 code5 code6 code7
++ sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 thresh_driver
+xarray vdd vbp vbpc suma sumb
++ sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 thresh_array
+
+* transimpedance amplifier
+xota vdda vss suma sumb outp outn cmfb ib_n ib_p ib_pc thresh_ota
+xcmfb vdda vss outp outn vcm cmfb ib_cm thresh_cmfb
+
+* output clamp
+xclamp vss clamp outp outn thresh_clamp
+
+* estimated wire loads, array edge to OTA inputs and outputs to the macro pins (0.2 fF/um)
+cwire_suma suma vss 40f
+cwire_sumb sumb vss 40f
+cwire_outp outp vss 30f
+cwire_outn outn vss 30f
+cwire_vcm vcm vss 40f
+.ends thresh_core

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work began, by working concrete
+cases through it at the worst corners. Each finding below is kept with its failing case,
+its severity, the fix taken into the design (or the reason for none) and the run that
+covers it. A second reading of the plan added cases C1 and C2, which were then checked
+by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - At ff_hot asleep, a sequencer of about 11 standard-cell flops on vdd would leak about
+       200 nA and draw about 1.2 uA each when clocked, and d_cosim draws no supply current,
+       so no bench would see it.
+     - The sequencer moves to its own always-on supply vccd, at most 12 flops, counter
+       clock-gated in sleep. The supply rows measure vdd alone on transistors. Its leakage and
+       clock current will come from the Liberty views through the flow and be published.
+     - supply bench on vdd (idd_sleep at ff_hot). The sequencer and its flow are not built yet
+       and are listed as open.
+   * - R2
+     - serious
+     - At ss_cold and codes 0 and 255 the pair splits 72.75 and 47.25 uA, so an 85 uA folding
+       source leaves 12 uA in the starved branch, and a header drop of 140 mV comes straight off
+       a folding source biased from vdd.
+     - Folding sources carry 98 uA, so the starved branch keeps 25 uA. The OTA and CMFB PMOS
+       bias diodes sit on vdda beside the devices they bias. The header is long-L.
+     - linearity at ss_cold (transfer_monotonic, inl at the end codes), loop at codes 0 and 255,
+       supply at ff_hot
+   * - R3
+     - minor
+     - The summing node sits 127.5 R Iu above vcm with R sized up by 11 %, so 141 mV at tt and
+       up to 168 mV at the slow, hot, high-resistance crossing.
+     - Headroom table corrected and crossings listed.
+     - linearity post script prints the smallest array headroom and input-pair room; the
+       crossing runs come before the corners close.
+   * - R4
+     - minor
+     - A unit of W L 34 um2 at gm/ID 4 needs L of 25 to 50 um, past the 20.2 um bins; one device
+       at L 20 um gives a DNL sigma of 0.17 to 0.21 LSB at ss_cold.
+     - The unit is two series devices, W L at least 34 um2.
+     - dnl and inl rows, 20 samples at each corner
+   * - R5
+     - minor
+     - At ss_cold, vbp slews about 1 V on 48 pF at 100 uA and the iref line charges from 5 uA
+       first, so the output settles at 1.4 to 1.6 us and ready at cycle 80 could come first.
+     - The wake budget includes slew and the iref line, the vbp diode is short-channel, and
+       the ready count is to be set from the slowest wake run.
+     - wake bench at every corner (wake, wake_ready, wake_ready_settled)
+   * - R6
+     - minor
+     - Asleep, a pull-up on a select line fights its inverter, a floating code bit draws
+       crowbar current, and 256 lvt units with zero gate drive leak 25 to 75 nA.
+     - The driver gates each code bit by a NOR with the inverted enable, so both select lines
+       are high in sleep with no pulls, and a floating pin sees an open PMOS stack.
+     - supply bench at ff_hot asleep, with code 255 driven and with the code pins floating
+       through 1 GOhm
+   * - R7
+     - minor
+     - Rf drawn 0.35 um wide gives about 2.5 mV sigma of offset from the Rf pair times the
+       common drop.
+     - Rf is 2.85 um wide.
+     - offset row, 20 samples at tt, 3 sigma
+   * - R8
+     - minor
+     - Group currents taken from another ngspice run draw other mismatch numbers, so the model
+       and the transistors would differ by about 0.085 LSB sigma.
+     - Group currents and the transistor sweep are to come from the same run and sample.
+     - model_agreement row; the model is not built yet and is listed as open.
+   * - R9
+     - minor
+     - The CPU estimate left out planted faults, which rerun their row at every corner.
+     - Faults aim at the loop, wake and array benches.
+     - .ci/run prints its wall time; the faults are not built yet and are listed as open.
