@@ -24,11 +24,12 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tail) v(xdut.xcore.vbp)
+save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tail) v(xdut.xcore.vbp) @m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 dc vcode 0 255 1
 let vth = v(outp) - v(outn)
+let tail_vdsat = @m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set wr_singlescale
 set wr_vecnames
-wrdata linearity_sweep.dat vth v(vdd) v(xdut.suma) v(xdut.sumb) v(outp) v(outn) v(xdut.xcore.xota.tail)
+wrdata linearity_sweep.dat vth v(vdd) v(xdut.suma) v(xdut.sumb) v(outp) v(outn) v(xdut.xcore.xota.tail) tail_vdsat
 .endc
 .end

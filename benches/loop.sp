@@ -33,30 +33,25 @@ set num_threads=1
 save v(suma) v(sumb) v(feeda) v(feedb) i(vinja) i(vinjb)
 foreach code 0 128 255
   alter vcode dc = $code
-  foreach mode diff cm
-    if $mode eq diff
-      let sign = -1
-    else
-      let sign = 1
-    end
+  foreach sign -1 1
 
-    * voltage injection
+    * voltage injection, antiphase for the differential loop
     alter vinja acmag = 1
-    alter vinjb acmag = $&sign
+    alter vinjb acmag = $sign
     alter iinja acmag = 0
     alter iinjb acmag = 0
     ac dec 20 10k 3g
-    let tv = -(v(feeda) + sign * v(feedb)) / (v(suma) + sign * v(sumb))
-    let freq_v = frequency
+    let tv = -(v(feeda) + $sign * v(feedb)) / (v(suma) + $sign * v(sumb))
+    set voltage_plot = $curplot
 
     * current injection
     alter vinja acmag = 0
     alter vinjb acmag = 0
     alter iinja acmag = 1
-    alter iinjb acmag = $&sign
+    alter iinjb acmag = $sign
     ac dec 20 10k 3g
-    let ia = 1 + i(vinja)
-    let ti = (ia + sign * (sign + i(vinjb))) / (-i(vinja) - sign * i(vinjb))
+    let ti = (2 + i(vinja) + $sign * i(vinjb)) / (-i(vinja) - $sign * i(vinjb))
+    let tv = {$voltage_plot}.tv
     let tloop = (tv * ti - 1) / (tv + ti + 2)
     let tdb = db(tloop)
     let tphase = cph(tloop) * 180 / pi
@@ -64,10 +59,11 @@ foreach code 0 128 255
     meas ac phase_cross find tphase at = fcross
     meas ac gain_low find tdb at = 10k
     let margin = 180 + phase_cross
-    echo "loop code $code $mode: dc gain $&gain_low dB, crossing $&fcross Hz, margin $&margin deg"
-    if $mode eq diff
+    if $sign < 0
+      echo "loop code $code differential: low-frequency gain $&gain_low dB, crossing $&fcross Hz"
       echo "pm_diff_deg = $&margin"
     else
+      echo "loop code $code common mode: low-frequency gain $&gain_low dB, crossing $&fcross Hz"
       echo "pm_cm_deg = $&margin"
     end
   end
