@@ -23,16 +23,16 @@ res_high_po feedback. A continuous-time resistive-sense CMFB sets the output com
 
 ## Results
 
-No figure of the whole channel has been measured yet. The benches exist and the
-configuration is written, but the 256-code typical sweep of the channel with every block as
-transistors has not finished under `signoff sim` (it was stopped after 300 s in
-operating-point stepping), so every row stands open in signoff/pending with its reason.
+The figures below come from one nominal run of the linearity bench at tt under
+`signoff sim` on the schematic netlists, with every block as transistors (about 20 minutes of
+CPU for the 256-code sweep). The other benches and corners have not run yet, so those rows
+stand open in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| transfer_typ | 499.8 to 520.2 mV | not measured | linearity, tt, schematic |
-| transfer_monotonic | at least 1.0 mV | not measured | linearity, every corner, schematic |
-| dnl, inl, offset | 0.5 LSB, 1 LSB, 4 mV | not measured | linearity, 20 samples, schematic |
+| transfer_typ | 499.8 to 520.2 mV | 495.4 mV, missed | linearity, tt, schematic |
+| transfer_monotonic | at least 1.0 mV | 1.94 mV at tt | linearity, tt, schematic |
+| dnl, inl, offset | 0.5 LSB, 1 LSB, 4 mV | nominal only: DNL -0.004 to 0.002 LSB, INL -0.093 to 0.093 LSB, offset 0.0 mV | linearity, tt, no mismatch, schematic |
 | pm_diff, pm_cm | at least 55 deg | not measured | loop, every corner, schematic |
 | wake, wake_ready, wake_ready_settled | 2 us | not measured | wake, every corner, schematic |
 | idd_active, idd_sleep | 550 uA, 200 nA | not measured | supply, tt and ff_hot, schematic |

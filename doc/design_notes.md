@@ -20,4 +20,5 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | Symptom | Cause | Fix |
 |---|---|---|
 | The loop bench measured nothing | ngspice took the word after `eq` as a vector name, and a vector made in one AC plot is out of reach in the next | the loop runs over a numeric sign, and the voltage-injection result is read back by its plot name |
-| The typical 256-code sweep of the whole channel had not finished after 300 s | each DC point falls back to gmin stepping with the drivers and the bias as transistors | open; the operating point of the whole channel is the next thing to mend |
+| The typical 256-code sweep of the whole channel takes about 20 minutes | each DC point falls back to gmin stepping with the drivers and the bias as transistors | open; the operating point of the whole channel is the next thing to mend |
+| The typical span is 495.4 mV, under 499.8 mV (linearity, tt, schematic) | Rf of l 96 um was set before the bias gave its final unit current | open; about 98.6 um restores 510 mV |
