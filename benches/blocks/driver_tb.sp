@@ -66,16 +66,79 @@ xfloat vdd_float 0 0 float0 float1 float2 float3 float4 float5 float6 float7
 
 .control
 set num_threads=1
-tran 1n 5u
+tran 0.5n 5u 0 1n
 set failed = 0
-let supply = v(vdd)[0]
 
-* check select levels at every phase
-* Expected code per phase: -1 asleep, else the code value.
-foreach phase 0.9u:-1 1.9u:-1 2.05u:170 2.9u:170 3.05u:85 3.9u:85 4.05u:-1 4.9u:-1
-  set when = "$phase"
-  strcut when_time when 0 5
-  echo "phase $phase"
+* measure sleep current of the two idle drivers and the DUT
+meas tran ones_avg avg i(vones) from=1u to=5u
+meas tran float_avg avg i(vfloat) from=1u to=5u
+meas tran dut_avg avg i(vvdd) from=0.3u to=0.9u
+let sleep_ones_na = -ones_avg*1e9
+let sleep_float_na = -float_avg*1e9
+let sleep_dut_na = -dut_avg*1e9
+print sleep_ones_na sleep_float_na sleep_dut_na
+
+* measure edges after the code change at 3 us and the wake at 2 us
+let half = v(vdd)[0]/2
+set half_value = "$&half"
+echo "bit  code_to_sela_ns  code_to_selb_ns  wake_ns"
+foreach index 0 1 2 3 4 5 6 7
+  meas tran code_a trig at=3.0005u targ v(sela$index) val=$half_value td=3u cross=1
+  meas tran code_b trig at=3.0005u targ v(selb$index) val=$half_value td=3u cross=1
+  let odd = $index - 2*floor($index/2)
+  if odd = 1
+    meas tran wake trig at=2.0005u targ v(sela$index) val=$half_value td=2u cross=1
+  else
+    meas tran wake trig at=2.0005u targ v(selb$index) val=$half_value td=2u cross=1
+  end
+  let code_a_ns = code_a*1e9
+  let code_b_ns = code_b*1e9
+  let wake_ns = wake*1e9
+  echo "$index  $&code_a_ns  $&code_b_ns  $&wake_ns"
+  if code_a_ns > 50 or code_b_ns > 50 or wake_ns > 50
+    echo "FAIL bit $index select edge over 50 ns"
+    set failed = 1
+  end
+end
+
+* check select levels at every phase on a 1 ns grid
+linearize v(vdd) v(sela0) v(sela1) v(sela2) v(sela3) v(sela4) v(sela5) v(sela6) v(sela7) v(selb0) v(selb1) v(selb2) v(selb3) v(selb4) v(selb5) v(selb6) v(selb7)
+let supply = v(vdd)[0]
+let sample_step = time[1] - time[0]
+foreach phase_ns 900 1900 4100 4900
+  let sample = round($phase_ns*1e-9/sample_step)
+  foreach index 0 1 2 3 4 5 6 7
+    if v(sela$index)[sample] < 0.9*supply or v(selb$index)[sample] < 0.9*supply
+      echo "FAIL asleep at $phase_ns ns, bit $index not held high"
+      set failed = 1
+    end
+  end
+end
+foreach phase_ns 2050 2900
+  let sample = round($phase_ns*1e-9/sample_step)
+  foreach index 0 1 2 3 4 5 6 7
+    let code_bit = floor(170/2^$index) - 2*floor(170/2^($index + 1))
+    if abs(v(selb$index)[sample] - supply*code_bit) > 0.1*supply or abs(v(sela$index)[sample] - supply*(1 - code_bit)) > 0.1*supply
+      echo "FAIL awake at $phase_ns ns, code 170, bit $index"
+      set failed = 1
+    end
+  end
+end
+foreach phase_ns 3050 3900
+  let sample = round($phase_ns*1e-9/sample_step)
+  foreach index 0 1 2 3 4 5 6 7
+    let code_bit = floor(85/2^$index) - 2*floor(85/2^($index + 1))
+    if abs(v(selb$index)[sample] - supply*code_bit) > 0.1*supply or abs(v(sela$index)[sample] - supply*(1 - code_bit)) > 0.1*supply
+      echo "FAIL awake at $phase_ns ns, code 85, bit $index"
+      set failed = 1
+    end
+  end
+end
+
+if $failed = 1
+  echo "driver_tb FAIL"
+else
+  echo "driver_tb PASS"
 end
 .endc
 .end

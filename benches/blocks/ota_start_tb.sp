@@ -56,9 +56,11 @@ foreach code 0 128 255
   let last = length(vod) - 1
   let final = vod[last]
   let common = voc[last]
+  let reference = v(xcode0.vcm)
+  let vcm_final = reference[last]
   let error = abs(vod - final)
   meas tran settle when error=1m cross=last
-  echo "code $code final diff $&final common $&common vcm $&v(xcode0.vcm)[last] settled within 1 mV at $&settle s"
+  echo "code $code final diff $&final common $&common vcm $&vcm_final settled within 1 mV at $&settle s"
 end
 set wr_singlescale
 set wr_vecnames

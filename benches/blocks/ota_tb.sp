@@ -86,7 +86,7 @@ foreach code 0 128 255
   echo "outputs outp $&v(xdiff_v.outp) outn $&v(xdiff_v.outn) diff $&vod common $&voc vcm $&v(xdiff_v.vcm) cm_error $&cm_error"
   echo "summing inp $&v(xdiff_v.inp) inn $&v(xdiff_v.inn) tail $&v(xdiff_v.xota.tail) pair_room $&room"
   echo "limits lowest_need 0.30 highest_need $&high"
-  echo "gates fold $&v(xdiff_v.ib_p) pcascode $&v(xdiff_v.ib_pc) ncascode $&v(xdiff_v.xota.ncascode_gate) tail $&v(xdiff_v.ib_n) cmfb $&v(xdiff_v.cmfb)"
+  echo "gates fold $&v(xdiff_v.ib_p) pcascode $&v(xdiff_v.ib_pc) ncascode $&v(xdiff_v.xota.ncascode_gate) tail $&v(xdiff_v.ib_n) cmfb $&v(xdiff_v.cmfb) cmfb_mirror $&v(xdiff_v.xcmfb.mirror)"
   let i_tail = @m.xdiff_v.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
   let i_in_p = @m.xdiff_v.xota.xinput_p.msky130_fd_pr__nfet_01v8_lvt[id]
   let i_in_n = @m.xdiff_v.xota.xinput_n.msky130_fd_pr__nfet_01v8_lvt[id]
