@@ -1,36 +1,45 @@
 # bei-thresh
 
-PYTHON ?= python3
+# Python with the packages of requirements.txt, in a project venv under build/
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bei_thresh.toml
 BLOCK_CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ss_cold_hv ff_hot_lv
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all test typ slow fast corners crossings blocks gmid models array signoff pending clean
-
 all: test typ
 
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+.PHONY: venv all test typ slow fast corners crossings blocks gmid models array signoff pending clean
+
 # measurement code tests
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # generated array netlist
 array: cells/thresh_array.spice
 
-cells/thresh_array.spice: thresh/array_map.py thresh/array_netlist.py
+cells/thresh_array.spice: thresh/array_map.py thresh/array_netlist.py | venv
 	$(PYTHON) -m thresh.array_netlist
 
 # gm/ID tables at tt, ss_cold and ff_hot
-gmid:
+gmid: venv
 	$(PYTHON) -m thresh.gmid --out build/gmid
 
 # model headers for the block benches
-models:
+models: venv
 	$(PYTHON) -m thresh.corner --out build/models
 
 # 256-code DC sweep at typical, transfer plot
-typ:
+typ: venv
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0
 	$(PYTHON) -m thresh.plot transfer build/signoff/bei_thresh.sim.linearity/spec/linearity/tt/transfer.csv build/transfer_tt.png
 

@@ -28,7 +28,12 @@ def read_columns(path):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     columns = read_columns(folder / "linearity_sweep.dat")
-    codes = np.rint(columns["v-sweep"]).astype(int)
+    # the deck sweeps position p along a Gray-code path: code p xor (p >> 1)
+    positions = np.rint(columns["v-sweep"]).astype(int)
+    order = np.argsort(positions ^ (positions >> 1), kind="stable")
+    columns = {name: values[order] for name, values in columns.items()}
+    positions = positions[order]
+    codes = positions ^ (positions >> 1)
     result = linearity.figures(codes, columns["vth"])
 
     # write the transfer for plots and the datasheet
@@ -51,6 +56,19 @@ def main():
     print(f"array_headroom_mv = {1e3 * float(np.min(columns['v(vdd)'] - summing)):.1f}")
     room = columns["v(xdut.xcore.xota.tail)"] - columns["tail_vdsat"]
     print(f"pair_room_mv = {1e3 * float(np.min(room)):.1f}")
+
+    # header drop, folding-source room and output-branch current (review case C1)
+    vdda = columns["v(xdut.xcore.vdda)"]
+    print(f"header_drop_mv = {1e3 * float(np.max(columns['v(vdd)'] - vdda)):.1f}")
+    fold = np.minimum(vdda - columns["v(xdut.xcore.xota.fold_p)"] - columns["fold_vdsat_p"],
+                      vdda - columns["v(xdut.xcore.xota.fold_n)"] - columns["fold_vdsat_n"])
+    print(f"fold_room_mv = {1e3 * float(np.min(fold)):.1f}")
+    branch = np.minimum(columns["branch_p"], columns["branch_n"])
+    print(f"branch_ua = {1e6 * float(np.min(branch)):.2f}")
+    # the lowest gate of the PMOS bias diodes on vdda, where an NMOS sink must still work
+    gates = np.minimum(np.minimum(columns["v(xdut.xcore.ib_p)"], columns["v(xdut.xcore.ib_pc)"]),
+                       columns["v(xdut.xcore.xcmfb.mirror)"])
+    print(f"pmos_gate_mv = {1e3 * float(np.min(gates)):.1f}")
 
 
 if __name__ == "__main__":

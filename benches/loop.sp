@@ -17,20 +17,22 @@ rclamp clamp_src clamp 1k
 vcode k 0 0
 xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code
 
-* channel opened between the feedback pair and the summing nodes
+* channel opened at the OTA outputs, where the differential loop (through Rf) and the
+* common-mode loop (through the CMFB) both pass; the probes sit between the OTA's own outputs
+* (drivep, driven) and everything they drive: Rf, Cf, the CMFB sense, the clamp and the load
 xcore vdd 0 iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn
-+ suma sumb thresh_core
-xfeedback feeda feedb outp outn 0 thresh_feedback
-vinja suma feeda dc 0 ac 0
-vinjb sumb feedb dc 0 ac 0
-iinja 0 feeda dc 0 ac 0
-iinjb 0 feedb dc 0 ac 0
++ suma sumb drivep driven thresh_core
+xfeedback suma sumb outp outn 0 thresh_feedback
+vinja outp drivep dc 0 ac 0
+vinjb outn driven dc 0 ac 0
+iinja 0 drivep dc 0 ac 0
+iinjb 0 driven dc 0 ac 0
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
 set num_threads=1
-save v(suma) v(sumb) v(feeda) v(feedb) i(vinja) i(vinjb)
+save v(outp) v(outn) v(drivep) v(driven) i(vinja) i(vinjb)
 foreach code 0 128 255
   alter vcode dc = $code
   foreach sign -1 1
@@ -41,7 +43,7 @@ foreach code 0 128 255
     alter iinja acmag = 0
     alter iinjb acmag = 0
     ac dec 20 10k 3g
-    let tv = -(v(feeda) + $sign * v(feedb)) / (v(suma) + $sign * v(sumb))
+    let tv = -(v(drivep) + $sign * v(driven)) / (v(outp) + $sign * v(outn))
     set voltage_plot = $curplot
 
     * current injection
@@ -58,12 +60,15 @@ foreach code 0 128 255
     meas ac fcross when tdb = 0 fall = 1
     meas ac phase_cross find tphase at = fcross
     meas ac gain_low find tdb at = 10k
-    let margin = 180 + phase_cross
+    meas ac phase_low find tphase at = 10k
+    * margin from the phase lost since 10 kHz, the low-frequency phase taken to its nearest
+    * multiple of 360 degrees
+    let margin = 180 + phase_cross - 360 * floor((phase_low + 180) / 360)
     if $sign < 0
-      echo "loop code $code differential: low-frequency gain $&gain_low dB, crossing $&fcross Hz"
+      echo "loop code $code differential: gain $&gain_low dB and phase $&phase_low deg at 10 kHz, crossing $&fcross Hz"
       echo "pm_diff_deg = $&margin"
     else
-      echo "loop code $code common mode: low-frequency gain $&gain_low dB, crossing $&fcross Hz"
+      echo "loop code $code common mode: gain $&gain_low dB and phase $&phase_low deg at 10 kHz, crossing $&fcross Hz"
       echo "pm_cm_deg = $&margin"
     end
   end

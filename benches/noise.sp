@@ -15,7 +15,9 @@ vclamp clamp_src 0 0
 rclamp clamp_src clamp 1k
 
 * code 255
-vcode k 0 255
+* the code source carries the unit AC value that .noise asks of its input; the outputs do not
+* depend on it, so only the output noise is read
+vcode k 0 dc 255 ac 1
 xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code
 
 xdut vdd 0 iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn thresh_channel

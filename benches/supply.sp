@@ -5,8 +5,10 @@ supply: vdd current awake and asleep
 vsupply vdd 0 {vdd}
 
 * enables and reference, awake to start with
-venable bias_en 0 {vdd}
-vclamp clamp 0 0
+venable enable_src 0 {vdd}
+renable enable_src bias_en 1k
+vclamp clamp_src 0 0
+rclamp clamp_src clamp 1k
 iiref 0 iref 5u
 riref iref 0 20meg
 
@@ -34,12 +36,15 @@ tran 5n 3u
 meas tran active_a avg i(vsupply) from = 2u to = 3u
 let active_ua = -1e6 * active_a
 echo "active_ua = $&active_ua"
+* keep the supply and its half as variables, which outlive this run's plot
 let supply_v = v(vdd)[0]
 let half_v = supply_v / 2
+set supply_v = "$&supply_v"
+set half_v = "$&half_v"
 
 * asleep with code 255 driven and the reference off
 alter venable dc = 0
-alter vclamp dc = $&supply_v
+alter vclamp dc = $supply_v
 alter iiref dc = 0
 tran 5n 3u
 meas tran sleep_a avg i(vsupply) from = 2u to = 3u
@@ -48,7 +53,7 @@ echo "sleep with code 255 driven: $&sleep_na nA"
 echo "sleep_na = $&sleep_na"
 
 * asleep with the code pins floating near mid-rail through 1 GOhm
-alter vcode dc = $&half_v
+alter vcode dc = $half_v
 alter rcode0 = 1g
 alter rcode1 = 1g
 alter rcode2 = 1g

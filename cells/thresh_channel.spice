@@ -2,24 +2,29 @@
 
 .subckt thresh_channel vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7
 + outp outn
+* the OTA drives the output nets directly; the loop bench breaks them apart
 xcore vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn
-+ suma sumb thresh_core
++ suma sumb outp outn thresh_core
 xfeedback suma sumb outp outn vss thresh_feedback
 .ends thresh_channel
 
 * feedback pair
 .subckt thresh_feedback suma sumb outp outn vss
 * Rf w 2.85 um keeps the pair's mismatch under 0.3 mV of offset
-xrfa suma outn vss sky130_fd_pr__res_high_po w=2.85 l=96
-xrfb sumb outp vss sky130_fd_pr__res_high_po w=2.85 l=96
+* l 98.8 um sets R Iu to 1 mV at tt with the loop's 0.8 % gain error; 96 um gave 495.4 mV of span
+xrfa suma outn vss sky130_fd_pr__res_high_po w=2.85 l=98.8
+xrfb sumb outp vss sky130_fd_pr__res_high_po w=2.85 l=98.8
 * Cf near the summing-node capacitance for about 60 degrees of margin
 xcfa suma outn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcfb sumb outp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 .ends thresh_feedback
 
 * blocks between the pins and the feedback pair
+* drivep and driven are the OTA's own outputs, a separate pair of pins so that a bench can
+* open every loop of the channel, the differential one through Rf and the common-mode one
+* through the CMFB, at one place
 .subckt thresh_core vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7
-+ outp outn suma sumb
++ outp outn suma sumb drivep driven
 
 * supply header and biases
 xheader vdd vss bias_en vdda thresh_header
@@ -34,7 +39,7 @@ xarray vdd vbp vbpc suma sumb
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 thresh_array
 
 * transimpedance amplifier
-xota vdda vss suma sumb outp outn cmfb ib_n ib_p ib_pc thresh_ota
+xota vdda vss suma sumb drivep driven cmfb ib_n ib_p ib_pc thresh_ota
 xcmfb vdda vss outp outn vcm cmfb ib_cm thresh_cmfb
 
 * output clamp

@@ -8,6 +8,7 @@ from pathlib import Path
 from thresh.corner import CORNERS
 
 MODEL_LINE = re.compile(r"build/models/\w+\.spice")
+NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
 def run(deck, corner, out):
@@ -22,7 +23,10 @@ def run(deck, corner, out):
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", str(copy)], stdout=handle, stderr=subprocess.STDOUT,
                                 timeout=1800)
-    failed = result.returncode != 0 or "error" in log.read_text().lower().replace("reltol", "")
+    # ngspice reports its errors at the start of a line ("Error: ..." or "Error on line ...");
+    # words such as cm_error in a bench's own echo lines are not errors
+    errors = [line for line in log.read_text().splitlines() if NGSPICE_ERROR.match(line)]
+    failed = result.returncode != 0 or bool(errors)
     print(f"{deck.stem} at {corner}: {'FAILED' if failed else 'ran'}, log {log}", flush=True)
     return not failed
 

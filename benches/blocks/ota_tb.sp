@@ -2,7 +2,8 @@
 .include build/models/tt.spice
 .include cells/thresh_ota.spice
 .include cells/thresh_cmfb.spice
-.param drop=0 code=128
+* vdda sits 0.25 V below vdd, the largest header drop of the plan (review case C1)
+.param drop=0.25 code=128
 
 * supplies and common-mode reference
 vsupply vdd 0 {vdd}
