@@ -1,6 +1,6 @@
 linearity: 256-code DC sweep of the channel
 .include $ROOT/cells/thresh_channel.spice
-.include $ROOT/benches/code_gray.spice
+.include $ROOT/benches/code_pins.spice
 
 * supply and reference
 vsupply vdd 0 {vdd}
@@ -13,10 +13,9 @@ renable enable_src bias_en 1k
 vclamp clamp_src 0 0
 rclamp clamp_src clamp 1k
 
-* code bits from the swept position k along a Gray-code path; the post script puts the
-* 256 DC points back in code order
+* code bits from the swept code k
 vcode k 0 0
-xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code_gray
+xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code
 
 * channel with its comparator load
 xdut vdd 0 iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn thresh_channel

@@ -28,12 +28,7 @@ def read_columns(path):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     columns = read_columns(folder / "linearity_sweep.dat")
-    # the deck sweeps position p along a Gray-code path: code p xor (p >> 1)
-    positions = np.rint(columns["v-sweep"]).astype(int)
-    order = np.argsort(positions ^ (positions >> 1), kind="stable")
-    columns = {name: values[order] for name, values in columns.items()}
-    positions = positions[order]
-    codes = positions ^ (positions >> 1)
+    codes = np.rint(columns["v-sweep"]).astype(int)
     result = linearity.figures(codes, columns["vth"])
 
     # write the transfer for plots and the datasheet

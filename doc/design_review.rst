@@ -80,3 +80,29 @@ by simulation.
      - The CPU estimate left out planted faults, which rerun their row at every corner.
      - Faults aim at the loop, wake and array benches.
      - .ci/run prints its wall time; the faults are not built yet and are listed as open.
+   * - C1
+     - serious (if it held)
+     - At ss, 1.62 V and -40 C with a 0.25 V header drop, vdda is 1.37 V. A pfet_01v8 folding
+       source needs about 1.30 V of source-gate voltage there, so its bias diode's gate would
+       sit near 0.07 V, where no NMOS sink works, and the starved output branch would lose its
+       current at codes 0 and 255.
+     - Already handled: the folding sources, the output cascodes and every PMOS bias diode on
+       vdda are pfet_01v8_lvt. The OTA block bench at ss_cold with vdda 0.25 V below vdd puts
+       the folding gate at 535 mV and the cascode gate at 368 mV, keeps 68 mV of saturation room
+       on the folding sources and 27.6 uA in the starved branch. In the channel the real header
+       drops 32 mV at ss_cold (header and clamp block bench).
+     - The project's rows pmos_gate_room (lowest PMOS bias gate on vdda, at least 300 mV) and
+       fold_branch (smallest output-branch current, at least 10 uA) on the linearity bench at
+       every corner; ota_tb at ss_cold with the 0.25 V drop.
+   * - C2
+     - serious (if it held)
+     - Slow and hot, the vbp diode's gm falls with mobility, so the wake settling term grows by
+       1.27 to 1.4 times; ready at cycle 90 (about 1.86 us) could rise before the output is
+       within 1 mV, and no row ran ss at 105 C.
+     - Checked by simulation: at ss, 1.62 V, 105 C with high R and C the output settles to
+       within 1 mV at 1.10 us, against 1.14 us at tt, so ready at 1.86 us keeps 0.76 us of slack
+       (wake bench, stand-in timing pulses). The ready count itself belongs to the sequencer,
+       which is not built yet; its description carries the rule that N_ready is set from the
+       slowest wake run, this one included.
+     - The project's rows wake_slow_hot and wake_ready_settled_hot on the wake bench at ss_cold
+       with the temperature at 105 C.
