@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-.PHONY: venv all test typ slow fast corners crossings blocks gmid models array signoff pending clean
+.PHONY: venv all test typ slow fast corners crossings blocks gmid models array signoff readme pending clean
 
 # measurement code tests
 test: venv
@@ -62,6 +62,10 @@ crossings: models
 # whole sign-off of the channel configuration
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# README results table from the last whole signoff run
+readme: venv
+	$(PYTHON) -m thresh.results build/signoff/bei_thresh/spec/table.md "signoff run signoff/bei_thresh.toml"
 
 pending:
 	cat signoff/pending

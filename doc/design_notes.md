@@ -20,7 +20,7 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | Symptom | Cause | Fix |
 |---|---|---|
 | The loop bench measured nothing | ngspice took the word after `eq` as a vector name, and a vector made in one AC plot is out of reach in the next | the loop runs over a numeric sign, and the voltage-injection result is read back by its plot name |
-| The typical 256-code sweep of the whole channel takes about 10 minutes of CPU | a code step changes up to eight bits at once; Newton from the previous point then fails and ngspice falls back to dynamic gmin stepping (about 400 iterations at about 3.5 ms each). A single bit edge converges from the previous point in about 130 iterations; loosening vntol or reltol, raising itl2, static gmin or source stepping, finer sub-steps and rshunt did not help | open: a Gray-code path (one bit edge a step) halved the iterations on codes 0 to 16, but on the full typical sweep 254 of 256 points still fell back and the run took as long, so the bench keeps the plain binary order. A likely cause is ngspice's linear prediction of each device's voltages from the two previous points, which carries the last step's edges on past the rails |
+| The typical 256-code sweep of the whole channel takes about 10 minutes of CPU | a code step changes up to eight bits at once; Newton from the previous point then fails and ngspice falls back to dynamic gmin stepping (about 400 iterations at about 3.5 ms each). A single bit edge converges from the previous point in about 130 iterations; loosening vntol or reltol, raising itl2, static gmin or source stepping, finer sub-steps and rshunt did not help | open: a Gray-code path (one bit edge a step) halved the iterations on codes 0 to 16, but on the full typical sweep 254 of 256 points still fell back and the run took as long, so the bench keeps the plain binary order. The cause is not found: ngspice's linear prediction from the two previous points is not it, because holding each code for a second sweep point left the fallbacks on the code changes and cost the held points almost nothing (codes 100 to 116, tt) |
 | The typical span is 495.4 mV, under 499.8 mV (linearity, tt, schematic) | Rf of l 96 um was set before the bias gave its final unit current, and the loop's 42 dB of gain takes 0.8 % off | Rf l 98.8 um: 511.4 mV (linearity, tt, schematic) |
 | The common-mode loop read -34 dB and no crossing | the loop was opened at the summing nodes, where a common-mode signal meets the input pair's rejection rather than the CMFB | the channel's core brings out the OTA's own outputs, and the loop bench opens every loop there |
 | The sleep current with floating code pins read the same as with code 255 driven | the half-supply value was kept as a vector, which the next transient's plot no longer holds, so the code source stayed at vdd | the supply and its half are kept as variables |
