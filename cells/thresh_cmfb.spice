@@ -20,7 +20,7 @@ xref_diode ref_load ref_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1 ad=
 
 * turn the sense-side current into the load gate
 xmirror_out cmfb mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 ad=3.306 as=3.306 pd=23.38 ps=23.38 $ 1.7 x diode, 1.85 x with its larger Vsd, 9.4 uA
-xoutput_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ OTA load density, 10 uA
+xoutput_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=1.5 ad=2.146 as=2.146 pd=15.96 ps=15.96 $ OTA load density and L, 10 uA
 
 * The feedforward capacitor takes the fast part of the common mode straight to
 * cmfb, around the pair and mirror poles, and keeps the common-mode margin above 60 degrees.
