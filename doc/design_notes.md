@@ -27,3 +27,4 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | The noise bench stopped with "ac input not found" | the input source named in `.noise` had no AC value | the code source carries `ac 1`; only the output noise is read |
 | The OTA block bench was reported as failed at every corner | the block runner took any "error" in the log, such as the bench's own cm_error, as an ngspice error | the runner looks for lines that start with "Error" |
 | Two mismatch samples of the linearity bench at ss_cold gave offsets of -6.4 and -0.3 mV, against 4 mV at 3 sigma | the OTA's own offset: the NMOS loads (W 20, L 0.5) and the folding sources (W 100, L 1) turn their threshold mismatch into current errors that the input pair (W 56) must cancel; the OTA block with ideal array currents gave 2.25 mV sigma at ss_cold (40 seeds) | input pair W 224, folding sources and their mirror family at L 2 with the same W/L, loads and the CMFB output diode at L 1.5: 0.76 mV sigma at ss_cold and 0.69 mV at tt (OTA block, 40 seeds). Loads at L 2 gave 0.69 mV but cut the common-mode margin to 44 degrees at ff_hot (cmfb node capacitance); at L 1.5 the channel's common-mode margin at ff_hot is 62 degrees (loop, ff_hot, schematic) |
+| After the OTA was resized for offset, the typical span rose from 511.4 to 530.0 mV, over 520.2 mV (linearity, tt, schematic, from a CI run that was stopped) | the OTA block bench with ideal array currents moved by the same 3.3 % (gain error against a 1 V replica of Rf from -11.4 % to -8.1 %), so the change lies in the OTA and its feedback pair, not in the array; the loop gain rose only from 42 to 46 dB, which explains 0.3 %, and the rest is not yet explained | Rf l 95.2 um, scaled from the two runs at 96 and 98.8 um |
