@@ -88,9 +88,10 @@ by simulation.
        current at codes 0 and 255.
      - Already handled: the folding sources, the output cascodes and every PMOS bias diode on
        vdda are pfet_01v8_lvt. The OTA block bench at ss_cold with vdda 0.25 V below vdd puts
-       the folding gate at 535 mV and the cascode gate at 368 mV, keeps 68 mV of saturation room
-       on the folding sources and 27.6 uA in the starved branch. In the channel the real header
-       drops 32 mV at ss_cold (header and clamp block bench).
+       the folding gate at 522 mV and the cascode gate at 368 mV, keeps 64 mV of saturation room
+       on the folding sources and 25.5 uA in the starved branch (OTA as resized for offset). In
+       the channel the real header drops 32 mV at ss_cold (header and clamp block bench), and
+       the lowest PMOS bias gate on vdda is 585 mV at ss_cold (.ci/run of 2026-12-22).
      - The project's rows pmos_gate_room (lowest PMOS bias gate on vdda, at least 300 mV) and
        fold_branch (smallest output-branch current, at least 10 uA) on the linearity bench at
        every corner; ota_tb at ss_cold with the 0.25 V drop.
@@ -100,8 +101,8 @@ by simulation.
        1.27 to 1.4 times; ready at cycle 90 (about 1.86 us) could rise before the output is
        within 1 mV, and no row ran ss at 105 C.
      - Checked by simulation: at ss, 1.62 V, 105 C with high R and C the output settles to
-       within 1 mV at 1.10 us, against 1.14 us at tt, so ready at 1.86 us keeps 0.76 us of slack
-       (wake bench, stand-in timing pulses). The ready count itself belongs to the sequencer,
+       within 1 mV at 1.06 us, faster than the 1.13 us at ss_cold, so ready at 1.86 us keeps
+       0.80 us of slack (wake bench, stand-in timing pulses, .ci/run of 2026-12-22). The ready count itself belongs to the sequencer,
        which is not built yet; its description carries the rule that N_ready is set from the
        slowest wake run, this one included.
      - The project's rows wake_slow_hot and wake_ready_settled_hot on the wake bench at ss_cold
