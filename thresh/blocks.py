@@ -8,7 +8,7 @@ from pathlib import Path
 from thresh.corner import CORNERS
 
 MODEL_LINE = re.compile(r"build/models/\w+\.spice")
-NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+NGSPICE_ERROR = re.compile(r"^\s*error\b|mif-error|simulation\(s\) aborted|\bfailed!", re.IGNORECASE)
 
 
 def run(deck, corner, out):
@@ -23,9 +23,9 @@ def run(deck, corner, out):
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", str(copy)], stdout=handle, stderr=subprocess.STDOUT,
                                 timeout=1800)
-    # ngspice reports its errors at the start of a line ("Error: ..." or "Error on line ...");
-    # words such as cm_error in a bench's own echo lines are not errors
-    errors = [line for line in log.read_text().splitlines() if NGSPICE_ERROR.match(line)]
+    # ngspice's own error lines ("Error: ...", "Error on line ...", "MIF-ERROR", an aborted
+    # analysis, a failed measure); words such as cm_error in a bench's echo lines are not errors
+    errors = [line for line in log.read_text().splitlines() if NGSPICE_ERROR.search(line)]
     failed = result.returncode != 0 or bool(errors)
     print(f"{deck.stem} at {corner}: {'FAILED' if failed else 'ran'}, log {log}", flush=True)
     return not failed
