@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-.PHONY: venv all test typ slow fast corners crossings blocks gmid models array signoff readme pending clean
+.PHONY: venv all test typ slow fast corners crossings blocks gmid models array layout layout-picture signoff readme pending clean
 
 # measurement code tests
 test: venv
@@ -29,6 +29,18 @@ array: cells/thresh_array.spice
 
 cells/thresh_array.spice: thresh/array_map.py thresh/array_netlist.py | venv
 	$(PYTHON) -m thresh.array_netlist
+
+# array layout from the same map as its netlist
+layout: build/gds/thresh_array.gds
+
+build/gds/thresh_array.gds: layout/thresh_array.py thresh/array_map.py | venv
+	$(PYTHON) -m layout.thresh_array --out $@
+
+# doc/thresh_array_layout.png, written by: make layout-picture (KLayout's Python module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-picture: build/gds/thresh_array.gds
+	$(KLAYOUT_PYTHON) layout/picture.py $< doc/thresh_array_layout.png --width 1200 --height 360
 
 # gm/ID tables at tt, ss_cold and ff_hot
 gmid: venv

@@ -35,7 +35,7 @@ xbias vdd vdda vss iref bias_en vbp vbpc vcm ib_n ib_p ib_pc ib_cm thresh_bias
 xdriver vdd vss bias_en code0 code1 code2 code3 code4 code5 code6 code7
 + sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 thresh_driver
-xarray vdd vbp vbpc suma sumb
+xarray vdd vss vbp vbpc suma sumb
 + sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 thresh_array
 

@@ -61,7 +61,7 @@ rselb5 selb5_drive selb5 1k
 rselb6 selb6_drive selb6 1k
 rselb7 selb7_drive selb7 1k
 
-xarray vdd_array vbp vbpc suma sumb sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
+xarray vdd_array 0 vbp vbpc suma sumb sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 thresh_array
 
 .control
