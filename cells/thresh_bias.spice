@@ -46,7 +46,10 @@ xsinkpc1 ib_pc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 
 * set the unit gate lines
 xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ gm/ID 4 at L 1, Vth within 15 mV of the L 20 unit, Iu 100 nA at tt
-xdiodec vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA/um at L 4, unit pair 0.49 V at tt
+* The vbpc diode is W 4.5 rather than 4 so that the unit pair gives 25 mV to its cascode, which
+* kept only 0.13 V at 1.62 V and 105 C (bias_tb, schematic). Both devices then stay at least
+* 29 mV above Vdsat from 1.62 to 1.98 V and -40 to 105 C with the summing node at 0.92 V.
+xdiodec vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 2.2 uA/um at L 4, unit pair 0.46 V at tt
 
 * source ib_n and ib_cm
 xmirror pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 13 at L 1, 10 uA, gate 0.4 V at ss_cold

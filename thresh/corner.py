@@ -9,9 +9,15 @@ CORNERS = {
     "tt": ("tt", 1.8, 27, "typical", "typical"),
     "ss_cold": ("ss", 1.62, -40, "high", "high"),
     "ff_hot": ("ff", 1.98, 105, "low", "low"),
-    "ss_hot": ("ss", 1.62, 105, "high", "high"),
-    "ss_cold_hv": ("ss", 1.98, -40, "low", "low"),
-    "ff_hot_lv": ("ff", 1.62, 105, "high", "high"),
+
+    # crossings, run outside CI
+    "ss_cold_low_rc": ("ss", 1.62, -40, "low", "low"),
+    "ss_hot_high_rc": ("ss", 1.62, 105, "high", "high"),
+    "ss_hot_low_rc": ("ss", 1.62, 105, "low", "low"),
+    "ff_hot_lv_high_rc": ("ff", 1.62, 105, "high", "high"),
+    "ff_hot_lv_low_rc": ("ff", 1.62, 105, "low", "low"),
+    "ff_cold_low_rc": ("ff", 1.98, -40, "low", "low"),
+    "ff_cold_high_rc": ("ff", 1.98, -40, "high", "high"),
 }
 
 

@@ -10,14 +10,16 @@ vsupply vdd 0 {vdd}
 vanalog vdda 0 {vdd-drop}
 vreference vcm_source 0 {0.43*vdd}
 
+* one channel loop with probes at the OTA outputs
+.subckt loop vdd vdda vcm_source vp=0 vn=0 ip=0 in=0
+
 * reference diodes for the bias mirrors
+* Each copy has its own, because shared diode gates carried the differential probes' signal into
+* the common-mode copies and read 7 degrees apart at codes 0 and 255, which are mirror images.
 ireference_n 0 sink_gate 10u
 xreference_n sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ireference_p source_gate 0 10u
 xreference_p source_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* one channel loop with probes at the OTA outputs
-.subckt loop vdd vdda vcm_source sink_gate source_gate vp=0 vn=0 ip=0 in=0
 
 * reference through the divider's source resistance
 rreference vcm_source vcm 100k
@@ -53,10 +55,10 @@ xcmfb vdda 0 outp outn vcm cmfb ib_cm thresh_cmfb
 .ends loop
 
 * one copy for each probe run
-xdiff_v vdd vdda vcm_source sink_gate source_gate loop vp=1 vn=-1
-xdiff_i vdd vdda vcm_source sink_gate source_gate loop ip=1 in=-1
-xcm_v vdd vdda vcm_source sink_gate source_gate loop vp=1 vn=1
-xcm_i vdd vdda vcm_source sink_gate source_gate loop ip=1 in=1
+xdiff_v vdd vdda vcm_source loop vp=1 vn=-1
+xdiff_i vdd vdda vcm_source loop ip=1 in=-1
+xcm_v vdd vdda vcm_source loop vp=1 vn=1
+xcm_i vdd vdda vcm_source loop ip=1 in=1
 
 * feedback resistor replica for the gain reference
 vreplica replica 0 1

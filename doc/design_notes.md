@@ -31,3 +31,136 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | CI failed after 5 s on its first try (.ci/run, the previous session's commits) | the array generator wrote to build/ci/, which a fresh clone does not have | .ci/run creates build/ci first |
 | `make typ` stopped at the plot with no matplotlib | the Makefile called the system python3, which lacks the packages of requirements.txt | the Makefile builds a venv under build/ from requirements.txt and runs every Python step in it; .ci/run uses the same venv |
 | A linearity run at ss_cold gave no figures (post script KeyError) | the deck was edited to write more columns while the run was in flight, so its sweep lacked the columns that the new post script read | the run was repeated with the finished deck (linearity, ss_cold, schematic, 2 mismatch samples) |
+
+## Crossings
+
+The channel is signed off at tt, ss_cold and ff_hot, where the process, supply, temperature and
+the resistor and capacitor corners all move together. The block benches under benches/blocks also
+run once at the crossings below, where they move apart. `make crossings` runs every block bench at
+these seven corners, which thresh/corner.py defines.
+
+| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_low_rc | ss | 1.62 | -40 | low |
+| ss_hot_high_rc | ss | 1.62 | 105 | high |
+| ss_hot_low_rc | ss | 1.62 | 105 | low |
+| ff_hot_lv_high_rc | ff | 1.62 | 105 | high |
+| ff_hot_lv_low_rc | ff | 1.62 | 105 | low |
+| ff_cold_low_rc | ff | 1.98 | -40 | low |
+| ff_cold_high_rc | ff | 1.98 | -40 | high |
+
+Each figure below was compared with the need that the bench or the plan gives.
+
+| Bench | Need |
+|---|---|
+| array_tb | unit current within 5 % of the 100 nA replica, every bit weight within 0.5 %, sleep leakage within the array's 20 nA share of the sleep budget |
+| bias_tb | vcm at 0.43 vdd, unit pair and unit cascode above their Vdsat with the summing node at 0.92 V (the plan budgets 0.45 and 0.15 V), mirror outputs near 10 uA, sleep leakage within the 30 nA share |
+| driver_tb | every select edge within 50 ns, select levels within 10 % of the rails, sleep current within the 40 nA share |
+| header_clamp_tb | header drop at most 250 mV, header leakage within its 20 nA share, clamp hold under 50 mV |
+| ota_start_tb | every code settles within 1 mV from zero bias once the array-current ramp ends at 1.3 us, output common mode near vcm |
+| ota_tb | outputs above 0.30 V and below vdda less 0.45 V, input pair room at least 50 mV (70 mV at the low-resistance cold crossing), PMOS cascode gate at least 300 mV, smallest output branch at least 10 uA, both phase margins at least 55 degrees |
+
+Every row is one run of `python3 -m thresh.blocks CROSSING -- DECK` on the schematics. The bias
+rows include the vbpc diode change described below, and the ota_tb rows the bench's own reference
+diodes for each loop copy. The array_tb rows ran on the thresh_array schematic of commit a989a78,
+with an operating-point nodeset on the replica that holds vbp inside the rails.
+
+| Run | Figures |
+|---|---|
+| array_tb, ss_cold_low_rc, schematic | vbp 0.571 V, vbpc 0.313 V, Iu 99.99 nA, worst bit weight error 3.7e-05 %, sleep 0.84 nA (0.42 nA into suma), pass |
+| array_tb, ss_hot_high_rc, schematic | vbp 0.706 V, vbpc 0.563 V, Iu 99.96 nA, worst bit weight error 5.0e-05 %, sleep 2.03 nA (1.01 nA into suma), pass |
+| array_tb, ss_hot_low_rc, schematic | vbp 0.706 V, vbpc 0.563 V, Iu 99.96 nA, worst bit weight error 5.0e-05 %, sleep 2.03 nA (1.01 nA into suma), pass |
+| array_tb, ff_hot_lv_high_rc, schematic | vbp 0.865 V, vbpc 0.743 V, Iu 99.97 nA, worst bit weight error 1.3e-04 %, sleep 18.39 nA (9.19 nA into suma), pass |
+| array_tb, ff_hot_lv_low_rc, schematic | vbp 0.865 V, vbpc 0.743 V, Iu 99.97 nA, worst bit weight error 1.3e-04 %, sleep 18.39 nA (9.19 nA into suma), pass |
+| array_tb, ff_cold_low_rc, schematic | vbp 1.087 V, vbpc 0.854 V, Iu 100.01 nA, worst bit weight error 1.8e-04 %, sleep 1.11 nA (0.55 nA into suma), pass |
+| array_tb, ff_cold_high_rc, schematic | vbp 1.087 V, vbpc 0.854 V, Iu 100.01 nA, worst bit weight error 1.8e-04 %, sleep 1.11 nA (0.55 nA into suma), pass |
+| bias_tb, ss_cold_low_rc, schematic | vbp 0.584 V, vbpc 0.470 V, vcm 0.696 V (0.4294 vdd), Iu 92.1 nA, unit pair 0.370 V, cascode 0.320 V, ib_n 9.48, ib_cm 9.48, ib_p 9.38, ib_pc 9.38 uA, active 161.2 uA, sleep 0.05 nA, vbp settled 0.83 us, Iu settled 1.09 us |
+| bias_tb, ss_hot_high_rc, schematic | vbp 0.716 V, vbpc 0.561 V, vcm 0.696 V (0.4299 vdd), Iu 96.5 nA, unit pair 0.499 V, cascode 0.194 V, ib_n 9.93, ib_cm 9.93, ib_p 9.78, ib_pc 9.78 uA, active 163.9 uA, sleep 0.75 nA, vbp settled 0.91 us, Iu settled 2.75 us |
+| bias_tb, ss_hot_low_rc, schematic | vbp 0.716 V, vbpc 0.561 V, vcm 0.696 V (0.4294 vdd), Iu 96.5 nA, unit pair 0.499 V, cascode 0.194 V, ib_n 9.93, ib_cm 9.93, ib_p 9.78, ib_pc 9.78 uA, active 165.1 uA, sleep 0.75 nA, vbp settled 0.91 us, Iu settled 2.75 us |
+| bias_tb, ff_hot_lv_high_rc, schematic | vbp 0.857 V, vbpc 0.685 V, vcm 0.697 V (0.4301 vdd), Iu 103.7 nA, unit pair 0.539 V, cascode 0.158 V, ib_n 10.01, ib_cm 10.01, ib_p 9.85, ib_pc 9.85 uA, active 166.1 uA, sleep 1.15 nA, vbp settled 0.85 us, Iu settled 2.78 us |
+| bias_tb, ff_hot_lv_low_rc, schematic | vbp 0.857 V, vbpc 0.685 V, vcm 0.696 V (0.4297 vdd), Iu 103.7 nA, unit pair 0.539 V, cascode 0.158 V, ib_n 10.01, ib_cm 10.01, ib_p 9.85, ib_pc 9.85 uA, active 167.2 uA, sleep 1.15 nA, vbp settled 0.85 us, Iu settled 2.78 us |
+| bias_tb, ff_cold_low_rc, schematic | vbp 1.080 V, vbpc 0.944 V, vcm 0.852 V (0.4302 vdd), Iu 103.4 nA, unit pair 0.423 V, cascode 0.632 V, ib_n 10.12, ib_cm 10.12, ib_p 9.97, ib_pc 9.97 uA, active 171.7 uA, sleep 0.07 nA, vbp settled 0.73 us, Iu settled 1.03 us |
+| bias_tb, ff_cold_high_rc, schematic | vbp 1.080 V, vbpc 0.944 V, vcm 0.852 V (0.4305 vdd), Iu 103.4 nA, unit pair 0.423 V, cascode 0.632 V, ib_n 10.12, ib_cm 10.12, ib_p 9.97, ib_pc 9.97 uA, active 170.2 uA, sleep 0.07 nA, vbp settled 0.73 us, Iu settled 1.03 us |
+| driver_tb, ss_cold_low_rc, schematic | sleep 0.07 nA (code high 0.07, floating 0.07), slowest edge code to sela 14.0 ns, code to selb 10.1 ns, wake 8.5 ns, levels pass |
+| driver_tb, ss_hot_high_rc, schematic | sleep 0.25 nA (code high 0.24, floating 0.25), slowest edge code to sela 11.5 ns, code to selb 8.2 ns, wake 9.8 ns, levels pass |
+| driver_tb, ss_hot_low_rc, schematic | sleep 0.25 nA (code high 0.24, floating 0.25), slowest edge code to sela 11.5 ns, code to selb 8.2 ns, wake 9.8 ns, levels pass |
+| driver_tb, ff_hot_lv_high_rc, schematic | sleep 0.38 nA (code high 0.37, floating 0.38), slowest edge code to sela 9.7 ns, code to selb 6.9 ns, wake 8.2 ns, levels pass |
+| driver_tb, ff_hot_lv_low_rc, schematic | sleep 0.38 nA (code high 0.37, floating 0.38), slowest edge code to sela 9.7 ns, code to selb 6.9 ns, wake 8.2 ns, levels pass |
+| driver_tb, ff_cold_low_rc, schematic | sleep 0.10 nA (code high 0.09, floating 0.09), slowest edge code to sela 6.1 ns, code to selb 4.4 ns, wake 4.5 ns, levels pass |
+| driver_tb, ff_cold_high_rc, schematic | sleep 0.10 nA (code high 0.09, floating 0.09), slowest edge code to sela 6.1 ns, code to selb 4.4 ns, wake 4.5 ns, levels pass |
+| header_clamp_tb, ss_cold_low_rc, schematic | header drop 32.4 mV, header leakage 0.005 nA, clamp hold 22.3 mV, clamp leakage 0.002 nA |
+| header_clamp_tb, ss_hot_high_rc, schematic | header drop 33.5 mV, header leakage 0.159 nA, clamp hold 41.5 mV, clamp leakage 0.051 nA |
+| header_clamp_tb, ss_hot_low_rc, schematic | header drop 33.5 mV, header leakage 0.159 nA, clamp hold 41.5 mV, clamp leakage 0.051 nA |
+| header_clamp_tb, ff_hot_lv_high_rc, schematic | header drop 30.8 mV, header leakage 0.159 nA, clamp hold 37.2 mV, clamp leakage 0.089 nA |
+| header_clamp_tb, ff_hot_lv_low_rc, schematic | header drop 30.8 mV, header leakage 0.159 nA, clamp hold 37.2 mV, clamp leakage 0.089 nA |
+| header_clamp_tb, ff_cold_low_rc, schematic | header drop 18.5 mV, header leakage 0.039 nA, clamp hold 16.7 mV, clamp leakage 0.002 nA |
+| header_clamp_tb, ff_cold_high_rc, schematic | header drop 18.5 mV, header leakage 0.039 nA, clamp hold 16.7 mV, clamp leakage 0.002 nA |
+| ota_start_tb, ss_cold_low_rc, schematic | settled within 1 mV at 1.32, 0.64, 1.32 us (codes 0, 128, 255), code 255 output 212.4 mV, common 0.722 V against vcm 0.697 V |
+| ota_start_tb, ss_hot_high_rc, schematic | settled within 1 mV at 1.34, 0.59, 1.34 us (codes 0, 128, 255), code 255 output 309.8 mV, common 0.709 V against vcm 0.697 V |
+| ota_start_tb, ss_hot_low_rc, schematic | settled within 1 mV at 1.32, 0.59, 1.32 us (codes 0, 128, 255), code 255 output 225.4 mV, common 0.709 V against vcm 0.697 V |
+| ota_start_tb, ff_hot_lv_high_rc, schematic | settled within 1 mV at 1.34, 0.55, 1.34 us (codes 0, 128, 255), code 255 output 312.5 mV, common 0.706 V against vcm 0.697 V |
+| ota_start_tb, ff_hot_lv_low_rc, schematic | settled within 1 mV at 1.32, 0.53, 1.32 us (codes 0, 128, 255), code 255 output 227.5 mV, common 0.707 V against vcm 0.697 V |
+| ota_start_tb, ff_cold_low_rc, schematic | settled within 1 mV at 1.32, 0.59, 1.32 us (codes 0, 128, 255), code 255 output 215.4 mV, common 0.863 V against vcm 0.851 V |
+| ota_start_tb, ff_cold_high_rc, schematic | settled within 1 mV at 1.34, 0.60, 1.34 us (codes 0, 128, 255), code 255 output 294.3 mV, common 0.862 V against vcm 0.851 V |
+| ota_tb, ss_cold_low_rc, schematic | vdda 1.37 V, outputs 0.615 to 0.827 V (need above 0.30, below 0.92), common-mode error 24.6 mV, input pair room 187 mV, fold gate 522 mV, PMOS cascode gate 368 mV, smallest branch 26.0 uA, Vdsat margin of fold 65, load 148, CMFB tail 94 mV, phase margin differential 70.4 deg, common mode 71.3 deg, span 424.4 mV (gain error -9.2 %) |
+| ota_tb, ss_hot_high_rc, schematic | vdda 1.37 V, outputs 0.554 to 0.863 V (need above 0.30, below 0.92), common-mode error 11.9 mV, input pair room 250 mV, fold gate 746 mV, PMOS cascode gate 494 mV, smallest branch 24.9 uA, Vdsat margin of fold 94, load 200, CMFB tail 136 mV, phase margin differential 75.1 deg, common mode 68.6 deg, span 618.9 mV (gain error -7.9 %) |
+| ota_tb, ss_hot_low_rc, schematic | vdda 1.37 V, outputs 0.597 to 0.822 V (need above 0.30, below 0.92), common-mode error 12.9 mV, input pair room 215 mV, fold gate 746 mV, PMOS cascode gate 494 mV, smallest branch 25.3 uA, Vdsat margin of fold 98, load 201, CMFB tail 136 mV, phase margin differential 69.0 deg, common mode 64.0 deg, span 450.4 mV (gain error -10.5 %) |
+| ota_tb, ff_hot_lv_high_rc, schematic | vdda 1.37 V, outputs 0.550 to 0.862 V (need above 0.30, below 0.92), common-mode error 9.4 mV, input pair room 285 mV, fold gate 900 mV, PMOS cascode gate 673 mV, smallest branch 25.3 uA, Vdsat margin of fold 74, load 137, CMFB tail 172 mV, phase margin differential 75.5 deg, common mode 66.2 deg, span 624.1 mV (gain error -7.8 %) |
+| ota_tb, ff_hot_lv_low_rc, schematic | vdda 1.37 V, outputs 0.593 to 0.820 V (need above 0.30, below 0.92), common-mode error 10.3 mV, input pair room 249 mV, fold gate 900 mV, PMOS cascode gate 673 mV, smallest branch 25.7 uA, Vdsat margin of fold 78, load 137, CMFB tail 173 mV, phase margin differential 69.4 deg, common mode 61.6 deg, span 454.4 mV (gain error -10.4 %) |
+| ota_tb, ff_cold_low_rc, schematic | vdda 1.73 V, outputs 0.755 to 0.970 V (need above 0.30, below 1.28), common-mode error 10.9 mV, input pair room 343 mV, fold gate 1034 mV, PMOS cascode gate 902 mV, smallest branch 26.6 uA, Vdsat margin of fold 58, load 116, CMFB tail 257 mV, phase margin differential 71.0 deg, common mode 60.3 deg, span 430.5 mV (gain error -8.6 %) |
+| ota_tb, ff_cold_high_rc, schematic | vdda 1.73 V, outputs 0.714 to 1.008 V (need above 0.30, below 1.28), common-mode error 10.1 mV, input pair room 376 mV, fold gate 1034 mV, PMOS cascode gate 902 mV, smallest branch 26.1 uA, Vdsat margin of fold 56, load 116, CMFB tail 256 mV, phase margin differential 76.9 deg, common mode 64.7 deg, span 588.3 mV (gain error -6.4 %) |
+
+Every block works at every crossing. The resistor and capacitor corners move only the OTA, its
+feedback pair and the vcm divider, so the array, bias, driver, header and clamp figures repeat for
+the two variants of a crossing.
+
+The unit cascode was the weakest point. With the summing node held at 0.92 V, bias_tb gave it
+0.133 V at ff, 1.62 V and 105 C and 0.167 V at ss, 1.62 V and 105 C, under the plan's 0.15 V, while
+the unit pair kept 0.526 to 0.563 V. The pair's Vdsat grows with temperature, and at 1.62 V the
+vbpc diode handed all of the spare room to the pair. The vbpc diode is now W 4.5 instead of W 4,
+which moves about 25 mV from the pair to the cascode at every corner (bias_tb, schematic).
+
+| Figure (bias_tb, schematic) | W 4 | W 4.5 |
+|---|---|---|
+| unit cascode at ff_hot_lv_high_rc and ff_hot_lv_low_rc | 0.133 V | 0.158 V |
+| unit cascode at ss_hot_high_rc and ss_hot_low_rc | 0.167 V | 0.194 V |
+| unit pair at ss_cold and ss_cold_low_rc | 0.392 V | 0.370 V |
+| unit pair at tt | 0.486 V | 0.461 V |
+| unit pair at ff_hot | 0.580 V | 0.552 V |
+| Iu at tt, ss_cold, ff_hot | 99.8, 92.3, 106.6 nA | 99.6, 92.1, 106.4 nA |
+
+The pair's 0.45 V in the plan is a budget, not its need. An op-only copy of bias_tb (not committed,
+summing node at 0.92 V, schematic) reads Vdsat at all ten corners. With W 4 the cascode was only
+2 mV above its Vdsat at ff_hot_lv_high_rc. With W 4.5 the cascode stays at least 29 mV above its
+Vdsat, and the lower device of the pair at least 47 mV (64 mV at ss_cold, where the pair reads
+0.370 V). In the channel the summing node at that crossing is near 0.89 V rather than 0.92 V
+(ota_tb, ff_hot_lv_high_rc, schematic), so the cascode has about 30 mV more than the bench shows.
+The channel's typical span moved from 509.3 to 508.3 mV with the change, inside 499.8 to
+520.2 mV, with DNL within 0.003 LSB and INL within 0.072 LSB (linearity, tt, schematic, nominal,
+thresh_array of commit a989a78).
+
+The other figures that come closest to their needs are these.
+
+- The array's sleep leakage at 105 C on ff is 18.4 nA at 1.62 V and 18.6 nA at 1.98 V, close to its
+  20 nA share (array_tb, ff_hot_lv_high_rc and ff_hot, schematic). This is a property of ff at
+  105 C, not of the crossing.
+- The clamp holds its outputs at 41.5 mV at ss, 1.62 V and 105 C, against 50 mV
+  (header_clamp_tb, ss_hot_high_rc, schematic).
+- The common-mode phase margin of the OTA block bench is lowest at ff_cold_low_rc, 60.3 degrees
+  (ota_tb, schematic). The channel's loop bench gives 69.5 degrees there (loop, ff_hot at
+  temp -40), 68.2 degrees at ff_hot_lv_low_rc (loop, ff_hot at vdd 1.62) and 77.2 degrees at
+  ss_hot_high_rc (loop, ss_cold at temp 105), each nominal on the schematic with the thresh_array
+  of commit a989a78, so the channel keeps more margin than the block bench shows.
+- At 105 C, bias_tb reads Iu settled after 2.75 to 4.57 us, but its vbp settles in 0.80 to 0.91 us.
+  The unit current is within 0.05 % of its final value from 2 us after bias_en rises, and the late
+  figure comes from single-point spikes of 0.1 to 0.26 % in the probe current (a copy of bias_tb
+  that reads the error window, ff_hot, ss_hot_high_rc and ff_hot_lv_high_rc, schematic, not
+  committed), so it does not measure settling. The wake bench remains the check on wake time.
+
+Two bench faults showed up on the way. array_tb reached a false operating point at tt and at every
+105 C corner, with vbp near -25 kV and 26 nA units, which its bit-weight check passed, so its
+replica now starts from a nodeset and the bench checks the unit current. ota_tb shared one pair of
+reference diodes among its four loop copies, which coupled the differential probes into the
+common-mode copies and gave up to 7 degrees between codes 0 and 255. Each copy now has its own
+diodes, and the common-mode margin at ff_hot rose from 54.2 to 57.6 degrees with every DC figure
+unchanged (ota_tb, ff_hot, schematic).
