@@ -106,7 +106,7 @@ linearize v(vdd) v(sela0) v(sela1) v(sela2) v(sela3) v(sela4) v(sela5) v(sela6) 
 let supply = v(vdd)[0]
 let sample_step = time[1] - time[0]
 foreach phase_ns 900 1900 4100 4900
-  let sample = round($phase_ns*1e-9/sample_step)
+  let sample = floor($phase_ns*1e-9/sample_step + 0.5)
   foreach index 0 1 2 3 4 5 6 7
     if v(sela$index)[sample] < 0.9*supply or v(selb$index)[sample] < 0.9*supply
       echo "FAIL asleep at $phase_ns ns, bit $index not held high"
@@ -115,7 +115,7 @@ foreach phase_ns 900 1900 4100 4900
   end
 end
 foreach phase_ns 2050 2900
-  let sample = round($phase_ns*1e-9/sample_step)
+  let sample = floor($phase_ns*1e-9/sample_step + 0.5)
   foreach index 0 1 2 3 4 5 6 7
     let code_bit = floor(170/2^$index) - 2*floor(170/2^($index + 1))
     if abs(v(selb$index)[sample] - supply*code_bit) > 0.1*supply or abs(v(sela$index)[sample] - supply*(1 - code_bit)) > 0.1*supply
@@ -125,7 +125,7 @@ foreach phase_ns 2050 2900
   end
 end
 foreach phase_ns 3050 3900
-  let sample = round($phase_ns*1e-9/sample_step)
+  let sample = floor($phase_ns*1e-9/sample_step + 0.5)
   foreach index 0 1 2 3 4 5 6 7
     let code_bit = floor(85/2^$index) - 2*floor(85/2^($index + 1))
     if abs(v(selb$index)[sample] - supply*code_bit) > 0.1*supply or abs(v(sela$index)[sample] - supply*(1 - code_bit)) > 0.1*supply
