@@ -6,7 +6,8 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bei_thresh.toml
 BLOCK_CORNERS := tt ss_cold ff_hot
-CROSSINGS := ss_hot ss_cold_hv ff_hot_lv
+CROSSINGS := ss_cold_low_rc ss_hot_high_rc ss_hot_low_rc ff_hot_lv_high_rc ff_hot_lv_low_rc \
+	ff_cold_low_rc ff_cold_high_rc
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
 all: test typ

@@ -19,6 +19,9 @@ xreplica_cascode vbp_ref vbpc replica_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l
 iref_bp vbp_ref 0 {asleep ? 0 : iu}
 rbp vbp_ref vbp {asleep ? 1e12 : 1e3}
 rbp_off vdd vbp {asleep ? 1e3 : 1e12}
+* Start the replica's gate inside the rails, because at 27 C and 105 C the operating point
+* otherwise lands at vbp near -25 kV with 26 nA units, which the bit weights alone do not catch.
+.nodeset v(vbp_ref)={vdd/2} v(vbp)={vdd/2}
 
 * stand-in vbpc from a cascode replica on a shifted source
 vshift vdd cascode_source {pair_vsd}
@@ -85,6 +88,14 @@ set zero_value = "$&zero"
 let unit = ($total_value - zero)/255
 print unit
 set unit_value = "$&unit"
+
+* check the unit against the replica current of 100 nA
+let unit_error_pct = 100*(unit/100e-9 - 1)
+print unit_error_pct
+if abs(unit_error_pct) > 5
+  echo "FAIL unit current off the replica"
+  set failed = 1
+end
 
 * measure each bit alone against code 0
 * Off switches leak into suma, so a bit's weight is its step above code 0.
