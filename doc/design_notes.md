@@ -62,18 +62,18 @@ Each figure below was compared with the need that the bench or the plan gives.
 
 Every row is one run of `python3 -m thresh.blocks CROSSING -- DECK` on the schematics. The bias
 rows include the vbpc diode change described below, and the ota_tb rows the bench's own reference
-diodes for each loop copy. The array_tb rows ran on the thresh_array schematic of commit a989a78,
-with an operating-point nodeset on the replica that holds vbp inside the rails.
+diodes for each loop copy. The array_tb rows ran on the generated thresh_array schematic of
+commit 376ff87, which holds the dummy ring.
 
 | Run | Figures |
 |---|---|
 | array_tb, ss_cold_low_rc, schematic | vbp 0.571 V, vbpc 0.313 V, Iu 99.99 nA, worst bit weight error 3.7e-05 %, sleep 0.84 nA (0.42 nA into suma), pass |
-| array_tb, ss_hot_high_rc, schematic | vbp 0.706 V, vbpc 0.563 V, Iu 99.96 nA, worst bit weight error 5.0e-05 %, sleep 2.03 nA (1.01 nA into suma), pass |
-| array_tb, ss_hot_low_rc, schematic | vbp 0.706 V, vbpc 0.563 V, Iu 99.96 nA, worst bit weight error 5.0e-05 %, sleep 2.03 nA (1.01 nA into suma), pass |
-| array_tb, ff_hot_lv_high_rc, schematic | vbp 0.865 V, vbpc 0.743 V, Iu 99.97 nA, worst bit weight error 1.3e-04 %, sleep 18.39 nA (9.19 nA into suma), pass |
-| array_tb, ff_hot_lv_low_rc, schematic | vbp 0.865 V, vbpc 0.743 V, Iu 99.97 nA, worst bit weight error 1.3e-04 %, sleep 18.39 nA (9.19 nA into suma), pass |
-| array_tb, ff_cold_low_rc, schematic | vbp 1.087 V, vbpc 0.854 V, Iu 100.01 nA, worst bit weight error 1.8e-04 %, sleep 1.11 nA (0.55 nA into suma), pass |
-| array_tb, ff_cold_high_rc, schematic | vbp 1.087 V, vbpc 0.854 V, Iu 100.01 nA, worst bit weight error 1.8e-04 %, sleep 1.11 nA (0.55 nA into suma), pass |
+| array_tb, ss_hot_high_rc, schematic | vbp 0.706 V, vbpc 0.563 V, Iu 99.96 nA, worst bit weight error 5.0e-05 %, sleep 2.04 nA (1.01 nA into suma), pass |
+| array_tb, ss_hot_low_rc, schematic | vbp 0.706 V, vbpc 0.563 V, Iu 99.96 nA, worst bit weight error 5.0e-05 %, sleep 2.04 nA (1.01 nA into suma), pass |
+| array_tb, ff_hot_lv_high_rc, schematic | vbp 0.865 V, vbpc 0.743 V, Iu 99.97 nA, worst bit weight error 1.3e-04 %, sleep 18.40 nA (9.19 nA into suma), pass |
+| array_tb, ff_hot_lv_low_rc, schematic | vbp 0.865 V, vbpc 0.743 V, Iu 99.97 nA, worst bit weight error 1.3e-04 %, sleep 18.40 nA (9.19 nA into suma), pass |
+| array_tb, ff_cold_low_rc, schematic | vbp 1.087 V, vbpc 0.854 V, Iu 100.01 nA, worst bit weight error 1.8e-04 %, sleep 1.12 nA (0.55 nA into suma), pass |
+| array_tb, ff_cold_high_rc, schematic | vbp 1.087 V, vbpc 0.854 V, Iu 100.01 nA, worst bit weight error 1.8e-04 %, sleep 1.12 nA (0.55 nA into suma), pass |
 | bias_tb, ss_cold_low_rc, schematic | vbp 0.584 V, vbpc 0.470 V, vcm 0.696 V (0.4294 vdd), Iu 92.1 nA, unit pair 0.370 V, cascode 0.320 V, ib_n 9.48, ib_cm 9.48, ib_p 9.38, ib_pc 9.38 uA, active 161.2 uA, sleep 0.05 nA, vbp settled 0.83 us, Iu settled 1.09 us |
 | bias_tb, ss_hot_high_rc, schematic | vbp 0.716 V, vbpc 0.561 V, vcm 0.696 V (0.4299 vdd), Iu 96.5 nA, unit pair 0.499 V, cascode 0.194 V, ib_n 9.93, ib_cm 9.93, ib_p 9.78, ib_pc 9.78 uA, active 163.9 uA, sleep 0.75 nA, vbp settled 0.91 us, Iu settled 2.75 us |
 | bias_tb, ss_hot_low_rc, schematic | vbp 0.716 V, vbpc 0.561 V, vcm 0.696 V (0.4294 vdd), Iu 96.5 nA, unit pair 0.499 V, cascode 0.194 V, ib_n 9.93, ib_cm 9.93, ib_p 9.78, ib_pc 9.78 uA, active 165.1 uA, sleep 0.75 nA, vbp settled 0.91 us, Iu settled 2.75 us |
