@@ -25,9 +25,8 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    columns = read_columns(folder / "linearity_sweep.dat")
+def report(folder, path):
+    columns = read_columns(path)
     codes = np.rint(columns["v-sweep"]).astype(int)
     result = linearity.figures(codes, columns["vth"])
 
@@ -64,6 +63,17 @@ def main():
     gates = np.minimum(np.minimum(columns["v(xdut.xcore.ib_p)"], columns["v(xdut.xcore.ib_pc)"]),
                        columns["v(xdut.xcore.xcmfb.mirror)"])
     print(f"pmos_gate_mv = {1e3 * float(np.min(gates)):.1f}")
+
+    # output common mode against vcm, worst over the codes with its sign
+    common = 0.5 * (columns["v(outp)"] + columns["v(outn)"]) - columns["v(xdut.xcore.vcm)"]
+    worst = int(np.argmax(np.abs(common)))
+    print(f"cm_error_mv = {1e3 * float(common[worst]):.2f}")
+    print(f"cm_error_code = {codes[worst]}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    report(folder, folder / "linearity_sweep.dat")
 
 
 if __name__ == "__main__":

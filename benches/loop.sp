@@ -42,7 +42,7 @@ foreach code 0 128 255
     alter vinjb acmag = $sign
     alter iinja acmag = 0
     alter iinjb acmag = 0
-    ac dec 20 10k 3g
+    ac dec 20 10 3g
     let tv = -(v(drivep) + $sign * v(driven)) / (v(outp) + $sign * v(outn))
     set voltage_plot = $curplot
 
@@ -51,7 +51,7 @@ foreach code 0 128 255
     alter vinjb acmag = 0
     alter iinja acmag = 1
     alter iinjb acmag = $sign
-    ac dec 20 10k 3g
+    ac dec 20 10 3g
     let ti = (2 + i(vinja) + $sign * i(vinjb)) / (-i(vinja) - $sign * i(vinjb))
     let tv = {$voltage_plot}.tv
     let tloop = (tv * ti - 1) / (tv + ti + 2)
@@ -59,17 +59,19 @@ foreach code 0 128 255
     let tphase = cph(tloop) * 180 / pi
     meas ac fcross when tdb = 0 fall = 1
     meas ac phase_cross find tphase at = fcross
-    meas ac gain_low find tdb at = 10k
-    meas ac phase_low find tphase at = 10k
+    meas ac gain_low find tdb at = 10
+    meas ac phase_low find tphase at = 10
     * margin from the phase lost since 10 kHz, the low-frequency phase taken to its nearest
     * multiple of 360 degrees
     let margin = 180 + phase_cross - 360 * floor((phase_low + 180) / 360)
     if $sign < 0
-      echo "loop code $code differential: gain $&gain_low dB and phase $&phase_low deg at 10 kHz, crossing $&fcross Hz"
+      echo "loop code $code differential: gain $&gain_low dB and phase $&phase_low deg at 10 Hz, crossing $&fcross Hz"
       echo "pm_diff_deg = $&margin"
+      echo "gain_diff_db = $&gain_low"
     else
-      echo "loop code $code common mode: gain $&gain_low dB and phase $&phase_low deg at 10 kHz, crossing $&fcross Hz"
+      echo "loop code $code common mode: gain $&gain_low dB and phase $&phase_low deg at 10 Hz, crossing $&fcross Hz"
       echo "pm_cm_deg = $&margin"
+      echo "gain_cm_db = $&gain_low"
     end
   end
 end

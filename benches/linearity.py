@@ -1,0 +1,162 @@
+"""Channel linearity sweep, started from its own operating point."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import linearity_post  # noqa: E402
+from thresh.linearity import SweepError  # noqa: E402
+
+# Nodes of the two feedback loops. These ten are the fewest that keep every code off gmin
+# stepping at tt; each nodeset costs a search of the whole matrix at every clamped iteration, and
+# array or driver nodes held at another code's values slow the steps they belong to.
+LOOP_NODES = [
+    "outp", "outn", "xdut.suma", "xdut.sumb", "xdut.xcore.cmfb",
+    "xdut.xcore.xcmfb.sense", "xdut.xcore.xcmfb.mirror",
+    "xdut.xcore.xota.fold_p", "xdut.xcore.xota.fold_n", "xdut.xcore.xota.tail",
+]
+START_CODE = 128
+
+# Tolerances tight enough that the last Newton step moves an output by well under 1 uV
+OPTIONS = ".option klu reltol=1e-6 vntol=1e-9"
+
+PROBES = [
+    "@m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]",
+    "@m.xdut.xcore.xota.xfold_source_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
+    "@m.xdut.xcore.xota.xfold_source_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]",
+    "@m.xdut.xcore.xota.xcascode_p.msky130_fd_pr__pfet_01v8_lvt[id]",
+    "@m.xdut.xcore.xota.xcascode_n.msky130_fd_pr__pfet_01v8_lvt[id]",
+]
+COLUMNS = ("vth v(vdd) v(xdut.suma) v(xdut.sumb) v(outp) v(outn) v(xdut.xcore.xota.tail) tail_vdsat "
+           "v(xdut.xcore.vdda) v(xdut.xcore.xota.fold_p) v(xdut.xcore.xota.fold_n) fold_vdsat_p "
+           "fold_vdsat_n branch_p branch_n v(xdut.xcore.ib_p) v(xdut.xcore.ib_pc) "
+           "v(xdut.xcore.xcmfb.mirror) v(xdut.xcore.vcm)")
+
+SWEEP_CONTROL = f"""
+save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tail) v(xdut.xcore.vbp)
++ v(xdut.xcore.vdda) v(xdut.xcore.xota.fold_p) v(xdut.xcore.xota.fold_n) v(xdut.xcore.ib_p)
++ v(xdut.xcore.ib_pc) v(xdut.xcore.xcmfb.mirror) v(xdut.xcore.vcm) {' '.join(PROBES)}
+dc vcode 0 255 1
+let vth = v(outp) - v(outn)
+let tail_vdsat = {PROBES[0]}
+let fold_vdsat_p = abs({PROBES[1]})
+let fold_vdsat_n = abs({PROBES[2]})
+let branch_p = abs({PROBES[3]})
+let branch_n = abs({PROBES[4]})
+set wr_singlescale
+set wr_vecnames
+wrdata {{data}} {COLUMNS}
+"""
+
+NGSPICE_ERROR = re.compile(r"^\s*error\b|mif-error|simulation\(s\) aborted|\bfailed!|timestep too small",
+                           re.IGNORECASE)
+
+
+def write_deck(path, title, extra, control):
+    root = Path.cwd()
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {root}/cells/thresh_channel.spice",
+             f".include {root}/benches/code_pins.spice",
+             f".include {root}/benches/linearity_circuit.spice",
+             OPTIONS,
+             *extra,
+             ".control", control.strip(), ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def simulate(deck):
+    """Run one deck, return its log text and the CPU seconds it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = deck.with_suffix(".log")
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        raise SweepError(f"{deck.name} failed (exit {result.returncode}): {errors[:3]}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return text, cpu
+
+
+def operating_point(folder):
+    """Loop-node voltages of this corner and sample at the start code."""
+    data = folder / "operating_point.dat"
+    control = (f"alter vcode dc = {START_CODE}\nop\nset wr_vecnames\n"
+               f"wrdata {data.name} " + " ".join(f"v({node})" for node in LOOP_NODES))
+    write_deck(folder / "operating_point.sp", "linearity: operating point at the start code", [], control)
+    _, cpu = simulate(folder / "operating_point.sp")
+    if not data.is_file():
+        raise SweepError("the operating point wrote no node voltages")
+    rows = [line.split() for line in data.read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or len(rows[1]) != len(rows[0]):
+        raise SweepError("unreadable operating point")
+    values = dict(zip(rows[0], rows[1]))
+    nodesets = []
+    for node in LOOP_NODES:
+        try:
+            nodesets.append(f".nodeset v({node})={float(values[f'v({node})']):.9e}")
+        except (KeyError, ValueError):
+            raise SweepError(f"operating point lacks v({node})") from None
+    return nodesets, cpu
+
+
+def sweep(folder, name, nodesets):
+    """256-code sweep; returns its CPU seconds and how many codes fell back to gmin stepping."""
+    data = f"{name}.dat"
+    write_deck(folder / f"{name}.sp", f"linearity: 256-code sweep ({name})", nodesets,
+               SWEEP_CONTROL.format(data=data))
+    text, cpu = simulate(folder / f"{name}.sp")
+    return cpu, text.count("Starting dynamic gmin stepping")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--compare", action="store_true",
+                        help="also run the sweep with no nodesets, every code by gmin stepping, and "
+                             "print the largest difference")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # find this corner's own loop voltages, then sweep from them
+    print(f"linearity: operating point at code {START_CODE}", flush=True)
+    nodesets, op_cpu = operating_point(folder)
+    print("linearity: sweeping 256 codes", flush=True)
+    sweep_cpu, fallbacks = sweep(folder, "linearity_sweep", nodesets)
+    linearity_post.report(folder, folder / "linearity_sweep.dat")
+    print(f"sweep_cpu_s = {sweep_cpu:.1f}")
+    print(f"operating_point_cpu_s = {op_cpu:.1f}")
+    print(f"sweep_fallbacks = {fallbacks}")
+
+    # compare with the plain sweep, whose every code starts from scratch
+    if args.compare:
+        print("linearity: reference sweep, every code by gmin stepping", flush=True)
+        reference_cpu, reference_fallbacks = sweep(folder, "reference_sweep", [])
+        fast = linearity_post.read_columns(folder / "linearity_sweep.dat")["vth"]
+        slow = linearity_post.read_columns(folder / "reference_sweep.dat")["vth"]
+        if fast.size != 256 or slow.size != 256:
+            raise SweepError(f"compared sweeps hold {fast.size} and {slow.size} codes")
+        difference = np.abs(fast - slow)
+        print(f"reference_cpu_s = {reference_cpu:.1f}")
+        print(f"reference_fallbacks = {reference_fallbacks}")
+        print(f"sweep_difference_uv = {1e6 * float(np.max(difference)):.4f}")
+        print(f"sweep_difference_code = {int(np.argmax(difference))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SweepError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        sys.exit(1)
