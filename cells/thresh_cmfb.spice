@@ -19,7 +19,10 @@ xmirror_diode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1 ad=1
 xref_diode ref_load ref_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ matches the mirror diode
 
 * turn the sense-side current into the load gate
-xmirror_out cmfb mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.4 l=1 ad=3.306 as=3.306 pd=23.38 ps=23.38 $ 1.7 x diode, 1.85 x with its larger Vsd, 9.4 uA
+xmirror_out cmfb mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.6 l=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ 1.88 x diode
+* The reference side adds 0.18 x its own current, which falls as the sense side rises. The sum at
+* balance is the 10.6 uA that the loads need at tt, while the loop gain stays that of a 1.70 x mirror.
+xreference_out cmfb ref_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.18 x diode
 xoutput_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=1.5 ad=2.146 as=2.146 pd=15.96 ps=15.96 $ OTA load density and L, 10 uA
 
 * The feedforward capacitor takes the fast part of the common mode straight to
