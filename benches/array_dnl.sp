@@ -16,7 +16,10 @@ vclamp clamp_src 0 0
 rclamp clamp_src clamp 1k
 
 * the channel's loop around the array under test, wired as in thresh_core
-xheader vdd 0 bias_en vdda thresh_header
+* The header alone takes its own supply, so the sweep can switch the OTA and CMFB off
+* without touching the bias block that feeds the array's gate lines.
+vloop vdd_loop 0 {vdd}
+xheader vdd_loop 0 bias_en vdda thresh_header
 xbias vdd vdda 0 iref bias_en vbp vbpc vcm ib_n ib_p ib_pc ib_cm thresh_bias
 xota vdda 0 suma_loop sumb_loop outp outn cmfb ib_n ib_p ib_pc thresh_ota
 xcmfb vdda 0 outp outn vcm cmfb ib_cm thresh_cmfb
@@ -93,6 +96,10 @@ alter rholda = 1m
 alter rholdb = 1m
 alter rlinka = 1t
 alter rlinkb = 1t
+
+* switch the loop off, because the DC sweep falls back to gmin and source stepping at every
+* step while the open OTA loop is still powered
+alter vloop dc = 0
 
 * steer each bit to a in turn
 option reltol=1e-6 vntol=1e-9
