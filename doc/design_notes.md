@@ -137,7 +137,10 @@ Vdsat, and the lower device of the pair at least 47 mV (64 mV at ss_cold, where 
 (ota_tb, ff_hot_lv_high_rc, schematic), so the cascode has about 30 mV more than the bench shows.
 The channel's typical span moved from 509.3 to 508.3 mV with the change, inside 499.8 to
 520.2 mV, with DNL within 0.003 LSB and INL within 0.072 LSB (linearity, tt, schematic, nominal,
-thresh_array of commit a989a78).
+thresh_array of commit a989a78). The same sweep at ss_hot_high_rc (linearity, ss_cold at
+temp 105) leaves 731.5 mV of array headroom, so the summing node reaches 0.889 V, with DNL within
+0.003 LSB and INL within 0.068 LSB. At ff_hot_lv_low_rc (linearity, ff_hot at vdd 1.62) the
+headroom is 757.8 mV, DNL within 0.005 LSB and INL within 0.105 LSB.
 
 The other figures that come closest to their needs are these.
 
