@@ -63,7 +63,7 @@ Each figure below was compared with the need that the bench or the plan gives.
 Every row is one run of `python3 -m thresh.blocks CROSSING -- DECK` on the schematics. The bias
 rows include the vbpc diode change described below, and the ota_tb rows the bench's own reference
 diodes for each loop copy. The array_tb rows ran on the generated thresh_array schematic of
-commit 376ff87, which holds the dummy ring.
+commit 376ff87, which holds the dummy ring, and the OTA rows on the thresh_cmfb of commit 7debdaa.
 
 | Run | Figures |
 |---|---|
@@ -95,20 +95,20 @@ commit 376ff87, which holds the dummy ring.
 | header_clamp_tb, ff_hot_lv_low_rc, schematic | header drop 30.8 mV, header leakage 0.159 nA, clamp hold 37.2 mV, clamp leakage 0.089 nA |
 | header_clamp_tb, ff_cold_low_rc, schematic | header drop 18.5 mV, header leakage 0.039 nA, clamp hold 16.7 mV, clamp leakage 0.002 nA |
 | header_clamp_tb, ff_cold_high_rc, schematic | header drop 18.5 mV, header leakage 0.039 nA, clamp hold 16.7 mV, clamp leakage 0.002 nA |
-| ota_start_tb, ss_cold_low_rc, schematic | settled within 1 mV at 1.32, 0.64, 1.32 us (codes 0, 128, 255), code 255 output 212.4 mV, common 0.722 V against vcm 0.697 V |
-| ota_start_tb, ss_hot_high_rc, schematic | settled within 1 mV at 1.34, 0.59, 1.34 us (codes 0, 128, 255), code 255 output 309.8 mV, common 0.709 V against vcm 0.697 V |
-| ota_start_tb, ss_hot_low_rc, schematic | settled within 1 mV at 1.32, 0.59, 1.32 us (codes 0, 128, 255), code 255 output 225.4 mV, common 0.709 V against vcm 0.697 V |
-| ota_start_tb, ff_hot_lv_high_rc, schematic | settled within 1 mV at 1.34, 0.55, 1.34 us (codes 0, 128, 255), code 255 output 312.5 mV, common 0.706 V against vcm 0.697 V |
-| ota_start_tb, ff_hot_lv_low_rc, schematic | settled within 1 mV at 1.32, 0.53, 1.32 us (codes 0, 128, 255), code 255 output 227.5 mV, common 0.707 V against vcm 0.697 V |
-| ota_start_tb, ff_cold_low_rc, schematic | settled within 1 mV at 1.32, 0.59, 1.32 us (codes 0, 128, 255), code 255 output 215.4 mV, common 0.863 V against vcm 0.851 V |
-| ota_start_tb, ff_cold_high_rc, schematic | settled within 1 mV at 1.34, 0.60, 1.34 us (codes 0, 128, 255), code 255 output 294.3 mV, common 0.862 V against vcm 0.851 V |
-| ota_tb, ss_cold_low_rc, schematic | vdda 1.37 V, outputs 0.615 to 0.827 V (need above 0.30, below 0.92), common-mode error 24.6 mV, input pair room 187 mV, fold gate 522 mV, PMOS cascode gate 368 mV, smallest branch 26.0 uA, Vdsat margin of fold 65, load 148, CMFB tail 94 mV, phase margin differential 70.4 deg, common mode 71.3 deg, span 424.4 mV (gain error -9.2 %) |
-| ota_tb, ss_hot_high_rc, schematic | vdda 1.37 V, outputs 0.554 to 0.863 V (need above 0.30, below 0.92), common-mode error 11.9 mV, input pair room 250 mV, fold gate 746 mV, PMOS cascode gate 494 mV, smallest branch 24.9 uA, Vdsat margin of fold 94, load 200, CMFB tail 136 mV, phase margin differential 75.1 deg, common mode 68.6 deg, span 618.9 mV (gain error -7.9 %) |
-| ota_tb, ss_hot_low_rc, schematic | vdda 1.37 V, outputs 0.597 to 0.822 V (need above 0.30, below 0.92), common-mode error 12.9 mV, input pair room 215 mV, fold gate 746 mV, PMOS cascode gate 494 mV, smallest branch 25.3 uA, Vdsat margin of fold 98, load 201, CMFB tail 136 mV, phase margin differential 69.0 deg, common mode 64.0 deg, span 450.4 mV (gain error -10.5 %) |
-| ota_tb, ff_hot_lv_high_rc, schematic | vdda 1.37 V, outputs 0.550 to 0.862 V (need above 0.30, below 0.92), common-mode error 9.4 mV, input pair room 285 mV, fold gate 900 mV, PMOS cascode gate 673 mV, smallest branch 25.3 uA, Vdsat margin of fold 74, load 137, CMFB tail 172 mV, phase margin differential 75.5 deg, common mode 66.2 deg, span 624.1 mV (gain error -7.8 %) |
-| ota_tb, ff_hot_lv_low_rc, schematic | vdda 1.37 V, outputs 0.593 to 0.820 V (need above 0.30, below 0.92), common-mode error 10.3 mV, input pair room 249 mV, fold gate 900 mV, PMOS cascode gate 673 mV, smallest branch 25.7 uA, Vdsat margin of fold 78, load 137, CMFB tail 173 mV, phase margin differential 69.4 deg, common mode 61.6 deg, span 454.4 mV (gain error -10.4 %) |
-| ota_tb, ff_cold_low_rc, schematic | vdda 1.73 V, outputs 0.755 to 0.970 V (need above 0.30, below 1.28), common-mode error 10.9 mV, input pair room 343 mV, fold gate 1034 mV, PMOS cascode gate 902 mV, smallest branch 26.6 uA, Vdsat margin of fold 58, load 116, CMFB tail 257 mV, phase margin differential 71.0 deg, common mode 60.3 deg, span 430.5 mV (gain error -8.6 %) |
-| ota_tb, ff_cold_high_rc, schematic | vdda 1.73 V, outputs 0.714 to 1.008 V (need above 0.30, below 1.28), common-mode error 10.1 mV, input pair room 376 mV, fold gate 1034 mV, PMOS cascode gate 902 mV, smallest branch 26.1 uA, Vdsat margin of fold 56, load 116, CMFB tail 256 mV, phase margin differential 76.9 deg, common mode 64.7 deg, span 588.3 mV (gain error -6.4 %) |
+| ota_start_tb, ss_cold_low_rc, schematic | settled within 1 mV at 1.32, 0.64, 1.32 us (codes 0, 128, 255), code 255 output 212.3 mV, common 0.701 V against vcm 0.697 V |
+| ota_start_tb, ss_hot_high_rc, schematic | settled within 1 mV at 1.34, 0.60, 1.34 us (codes 0, 128, 255), code 255 output 309.6 mV, common 0.680 V against vcm 0.697 V |
+| ota_start_tb, ss_hot_low_rc, schematic | settled within 1 mV at 1.32, 0.59, 1.32 us (codes 0, 128, 255), code 255 output 225.2 mV, common 0.681 V against vcm 0.697 V |
+| ota_start_tb, ff_hot_lv_high_rc, schematic | settled within 1 mV at 1.34, 0.55, 1.34 us (codes 0, 128, 255), code 255 output 312.4 mV, common 0.676 V against vcm 0.697 V |
+| ota_start_tb, ff_hot_lv_low_rc, schematic | settled within 1 mV at 1.32, 0.53, 1.32 us (codes 0, 128, 255), code 255 output 227.3 mV, common 0.677 V against vcm 0.697 V |
+| ota_start_tb, ff_cold_low_rc, schematic | settled within 1 mV at 1.32, 0.60, 1.32 us (codes 0, 128, 255), code 255 output 215.3 mV, common 0.840 V against vcm 0.851 V |
+| ota_start_tb, ff_cold_high_rc, schematic | settled within 1 mV at 1.34, 0.60, 1.34 us (codes 0, 128, 255), code 255 output 294.3 mV, common 0.840 V against vcm 0.851 V |
+| ota_tb, ss_cold_low_rc, schematic | vdda 1.37 V, outputs 0.595 to 0.807 V (need above 0.30, below 0.92), common-mode error 4.1 mV, input pair room 169 mV, fold gate 522 mV, PMOS cascode gate 368 mV, smallest branch 26.4 uA, Vdsat margin of fold 65, load 147, CMFB tail 84 mV, phase margin differential 70.4 deg, common mode 68.9 deg, span 424.2 mV (gain error -9.2 %) |
+| ota_tb, ss_hot_high_rc, schematic | vdda 1.37 V, outputs 0.526 to 0.835 V (need above 0.30, below 0.92), common-mode error 16.2 mV, input pair room 226 mV, fold gate 746 mV, PMOS cascode gate 494 mV, smallest branch 25.2 uA, Vdsat margin of fold 97, load 197, CMFB tail 124 mV, phase margin differential 75.1 deg, common mode 69.1 deg, span 618.8 mV (gain error -7.9 %) |
+| ota_tb, ss_hot_low_rc, schematic | vdda 1.37 V, outputs 0.569 to 0.794 V (need above 0.30, below 0.92), common-mode error 15.1 mV, input pair room 191 mV, fold gate 746 mV, PMOS cascode gate 494 mV, smallest branch 25.7 uA, Vdsat margin of fold 100, load 199, CMFB tail 125 mV, phase margin differential 68.9 deg, common mode 64.4 deg, span 450.2 mV (gain error -10.5 %) |
+| ota_tb, ff_hot_lv_high_rc, schematic | vdda 1.37 V, outputs 0.520 to 0.832 V (need above 0.30, below 0.92), common-mode error 20.3 mV, input pair room 260 mV, fold gate 900 mV, PMOS cascode gate 673 mV, smallest branch 25.6 uA, Vdsat margin of fold 77, load 135, CMFB tail 160 mV, phase margin differential 75.4 deg, common mode 67.5 deg, span 624.1 mV (gain error -7.8 %) |
+| ota_tb, ff_hot_lv_low_rc, schematic | vdda 1.37 V, outputs 0.564 to 0.791 V (need above 0.30, below 0.92), common-mode error 19.2 mV, input pair room 225 mV, fold gate 900 mV, PMOS cascode gate 673 mV, smallest branch 26.1 uA, Vdsat margin of fold 80, load 136, CMFB tail 161 mV, phase margin differential 69.3 deg, common mode 62.7 deg, span 454.2 mV (gain error -10.4 %) |
+| ota_tb, ff_cold_low_rc, schematic | vdda 1.73 V, outputs 0.733 to 0.948 V (need above 0.30, below 1.28), common-mode error 11.0 mV, input pair room 325 mV, fold gate 1034 mV, PMOS cascode gate 902 mV, smallest branch 26.9 uA, Vdsat margin of fold 58, load 115, CMFB tail 248 mV, phase margin differential 71.0 deg, common mode 60.5 deg, span 430.3 mV (gain error -8.6 %) |
+| ota_tb, ff_cold_high_rc, schematic | vdda 1.73 V, outputs 0.692 to 0.987 V (need above 0.30, below 1.28), common-mode error 11.9 mV, input pair room 358 mV, fold gate 1034 mV, PMOS cascode gate 902 mV, smallest branch 26.4 uA, Vdsat margin of fold 57, load 115, CMFB tail 247 mV, phase margin differential 76.9 deg, common mode 65.2 deg, span 588.2 mV (gain error -6.4 %) |
 
 Every block works at every crossing. The resistor and capacitor corners move only the OTA, its
 feedback pair and the vcm divider, so the array, bias, driver, header and clamp figures repeat for
@@ -136,8 +136,8 @@ Vdsat, and the lower device of the pair at least 47 mV (64 mV at ss_cold, where 
 0.370 V). In the channel the summing node at that crossing is near 0.89 V rather than 0.92 V
 (ota_tb, ff_hot_lv_high_rc, schematic), so the cascode has about 30 mV more than the bench shows.
 The channel's typical span moved from 509.3 to 508.3 mV with the change, inside 499.8 to
-520.2 mV, with DNL within 0.003 LSB and INL within 0.072 LSB (linearity, tt, schematic, nominal,
-thresh_array of commit a989a78). The same sweep at ss_hot_high_rc (linearity, ss_cold at
+520.2 mV, with DNL within 0.003 LSB and INL within 0.072 LSB (linearity, tt, nominal, schematics
+of commit a989a78 with the W 4.5 diode). The same sweep at ss_hot_high_rc (linearity, ss_cold at
 temp 105) leaves 731.5 mV of array headroom, so the summing node reaches 0.889 V, with DNL within
 0.003 LSB and INL within 0.068 LSB. At ff_hot_lv_low_rc (linearity, ff_hot at vdd 1.62) the
 headroom is 757.8 mV, DNL within 0.005 LSB and INL within 0.105 LSB.
@@ -149,11 +149,11 @@ The other figures that come closest to their needs are these.
   105 C, not of the crossing.
 - The clamp holds its outputs at 41.5 mV at ss, 1.62 V and 105 C, against 50 mV
   (header_clamp_tb, ss_hot_high_rc, schematic).
-- The common-mode phase margin of the OTA block bench is lowest at ff_cold_low_rc, 60.3 degrees
+- The common-mode phase margin of the OTA block bench is lowest at ff_cold_low_rc, 60.5 degrees
   (ota_tb, schematic). The channel's loop bench gives 69.5 degrees there (loop, ff_hot at
   temp -40), 68.2 degrees at ff_hot_lv_low_rc (loop, ff_hot at vdd 1.62) and 77.2 degrees at
-  ss_hot_high_rc (loop, ss_cold at temp 105), each nominal on the schematic with the thresh_array
-  of commit a989a78, so the channel keeps more margin than the block bench shows.
+  ss_hot_high_rc (loop, ss_cold at temp 105), each nominal on the schematics of commit a989a78
+  with the W 4.5 diode, so the channel keeps more margin than the block bench shows.
 - At 105 C, bias_tb reads Iu settled after 2.75 to 4.57 us, but its vbp settles in 0.80 to 0.91 us.
   The unit current is within 0.05 % of its final value from 2 us after bias_en rises, and the late
   figure comes from single-point spikes of 0.1 to 0.26 % in the probe current (a copy of bias_tb
@@ -166,4 +166,4 @@ replica now starts from a nodeset and the bench checks the unit current. ota_tb 
 reference diodes among its four loop copies, which coupled the differential probes into the
 common-mode copies and gave up to 7 degrees between codes 0 and 255. Each copy now has its own
 diodes, and the common-mode margin at ff_hot rose from 54.2 to 57.6 degrees with every DC figure
-unchanged (ota_tb, ff_hot, schematic).
+unchanged (ota_tb, ff_hot, schematic, thresh_cmfb of commit a989a78).
