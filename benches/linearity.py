@@ -15,13 +15,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import linearity_post  # noqa: E402
 from thresh.linearity import SweepError  # noqa: E402
 
-# Nodes of the two feedback loops. These ten are the fewest that keep every code off gmin
-# stepping at tt; each nodeset costs a search of the whole matrix at every clamped iteration, and
-# array or driver nodes held at another code's values slow the steps they belong to.
+# Nodes of the two feedback loops. These fourteen keep every code off gmin stepping at tt,
+# ss_cold and ff_hot, schematic or extracted. Fewer let some codes fall back, and each nodeset
+# costs a search of the whole matrix at every clamped iteration; array or driver nodes held at
+# another code's values slow the steps they belong to.
 LOOP_NODES = [
     "outp", "outn", "xdut.suma", "xdut.sumb", "xdut.xcore.cmfb",
-    "xdut.xcore.xcmfb.sense", "xdut.xcore.xcmfb.mirror",
+    "xdut.xcore.xcmfb.sense", "xdut.xcore.xcmfb.mirror", "xdut.xcore.xcmfb.ref_load",
+    "xdut.xcore.xcmfb.tail",
     "xdut.xcore.xota.fold_p", "xdut.xcore.xota.fold_n", "xdut.xcore.xota.tail",
+    "xdut.xcore.xota.load_p", "xdut.xcore.xota.load_n",
 ]
 START_CODE = 128
 
