@@ -19,7 +19,7 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-.PHONY: venv all test typ slow fast corners crossings blocks gmid models array layout layout-picture signoff readme pending clean
+.PHONY: venv all test typ slow fast corners crossings blocks gmid models array layout layout-picture sweep-check signoff readme pending clean
 
 # measurement code tests
 test: venv
@@ -52,18 +52,24 @@ models: venv
 	$(PYTHON) -m thresh.corner --out build/models
 
 # 256-code DC sweep at typical, transfer plot
-typ: venv
+typ: venv layout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0
 	$(PYTHON) -m thresh.plot transfer build/signoff/bei_thresh.sim.linearity/spec/linearity/tt/transfer.csv build/transfer_tt.png
 
 # every channel bench, nominal, at one corner set
-slow:
+slow: layout
 	for bench in linearity loop wake noise; do $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold --samples 0 || exit 1; done
 
-fast:
+fast: layout
 	for bench in linearity loop wake noise supply; do $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --samples 0 || exit 1; done
 
 corners: typ slow fast
+
+# nodeset sweep against the gmin-stepping reference at every code, tt nominal and ss_cold with
+# mismatch, on the extracted array; figures go to doc/design_notes.md
+sweep-check: venv layout
+	$(SIGNOFF) sim benches/linearity_compare.toml linearity_compare --corner tt --samples 0 --out build/sweep_check/tt
+	$(SIGNOFF) sim benches/linearity_compare.toml linearity_compare --corner ss_cold --samples 2 --out build/sweep_check/ss_cold
 
 # block benches at the three corners and at the crossings
 blocks: models
@@ -77,8 +83,9 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # README results table from the last whole signoff run
+RUN ?= signoff run of both configurations
 readme: venv
-	$(PYTHON) -m thresh.results build/signoff/bei_thresh/spec/table.md "signoff run signoff/bei_thresh.toml"
+	$(PYTHON) -m thresh.results "$(RUN)" signoff/bei_thresh.toml=build/signoff/bei_thresh/spec/table.md signoff/thresh_array.toml=build/signoff/thresh_array/spec/table.md
 
 pending:
 	cat signoff/pending
