@@ -62,8 +62,5 @@ foreach code 0 128 255
   meas tran settle when error=1m cross=last
   echo "code $code final diff $&final common $&common vcm $&vcm_final settled within 1 mV at $&settle s"
 end
-set wr_singlescale
-set wr_vecnames
-wrdata build/work/ota/ota_start.dat v(vdda) v(xcode0.outp) v(xcode0.outn) v(xcode255.outp) v(xcode255.outn) v(xcode0.cmfb)
 .endc
 .end

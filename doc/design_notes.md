@@ -20,7 +20,7 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | Symptom | Cause | Fix |
 |---|---|---|
 | The loop bench measured nothing | ngspice took the word after `eq` as a vector name, and a vector made in one AC plot is out of reach in the next | the loop runs over a numeric sign, and the voltage-injection result is read back by its plot name |
-| The typical 256-code sweep of the whole channel takes about 10 minutes of CPU | a code step changes up to eight bits at once; Newton from the previous point then fails and ngspice falls back to dynamic gmin stepping (about 400 iterations at about 3.5 ms each). A single bit edge converges from the previous point in about 130 iterations; loosening vntol or reltol, raising itl2, static gmin or source stepping, finer sub-steps and rshunt did not help | open: a Gray-code path (one bit edge a step) halved the iterations on codes 0 to 16 (linearity deck cut to those codes, tt, schematic), but on the full typical sweep (linearity, tt, schematic) 254 of 256 points still fell back and the run took as long, so the bench keeps the plain binary order. The cause is not found: ngspice's linear prediction from the two previous points is not it, because holding each code for a second sweep point left the fallbacks on the code changes and cost the held points almost nothing (linearity deck cut to codes 100 to 116, tt, schematic, not committed) |
+| The typical 256-code sweep of the whole channel takes about 10 minutes of CPU | a code step changes up to eight bits at once, and every point fell back to dynamic gmin stepping; a Gray-code path, looser tolerances, itl2, static gmin, source stepping, finer sub-steps and rshunt did not help | found and fixed: see Linearity sweep below |
 | The typical span is 495.4 mV, under 499.8 mV (linearity, tt, schematic) | Rf of l 96 um was set before the bias gave its final unit current (see the OTA output-current entry below for the larger term) | Rf l 98.8 um: 511.4 mV (linearity, tt, schematic) |
 | The common-mode loop read -34 dB and no crossing | the loop was opened at the summing nodes, where a common-mode signal meets the input pair's rejection rather than the CMFB | the channel's core brings out the OTA's own outputs, and the loop bench opens every loop there |
 | The sleep current with floating code pins read the same as with code 255 driven | the half-supply value was kept as a vector, which the next transient's plot no longer holds, so the code source stayed at vdd | the supply and its half are kept as variables |
@@ -31,6 +31,90 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | CI failed after 5 s on its first try (.ci/run, the previous session's commits) | the array generator wrote to build/ci/, which a fresh clone does not have | .ci/run creates build/ci first |
 | `make typ` stopped at the plot with no matplotlib | the Makefile called the system python3, which lacks the packages of requirements.txt | the Makefile builds a venv under build/ from requirements.txt and runs every Python step in it; .ci/run uses the same venv |
 | A linearity run at ss_cold gave no figures (post script KeyError) | the deck was edited to write more columns while the run was in flight, so its sweep lacked the columns that the new post script read | the run was repeated with the finished deck (linearity, ss_cold, schematic, 2 mismatch samples) |
+| Every point of the 256-code sweep fell back to gmin stepping, also at a code that did not change (linearity, tt, schematic) | the sign-off's ngspice init selects HSPICE compatibility (ngbehavior hsa), and in that mode ngspice's DC sweep runs the whole operating-point ladder at every point, starting from junction initialisation, instead of Newton from the previous point; from there the channel's two high-gain loops never converge directly. A 25-device copy of the OTA, CMFB and Rf pair fed by ideal currents took 156 iterations a point with hsa and 37 without it (dc of a dummy source, tt, not committed) | the sweep starts every code from nodesets taken from the corner's own operating point (Linearity sweep below) |
+| With `.option bypass=1` the first pass found a false operating point at ss_cold: vdda 0.22 V, iref 3 mV, outputs 0.12 V (linearity, ss_cold, schematic) | bypass skips a device whose terminal voltages moved less than the tolerance, so Newton accepted a point that is not a solution | bypass is not used; the same deck without it gives vdda 1.59 V and the outputs at 0.73 V |
+| With nodesets on ten loop nodes, ss_cold and ff_hot swept with no fallback, but 4 of 8 codes at tt fell back once the vbpc diode, driver slice and dummy ring had landed (linearity, tt, codes 0 to 7, schematic and extracted array alike, and the extracted array with its capacitors removed) | not isolated; the ten nodes leave the OTA loads and the CMFB's reference half to Newton, and the start from junction initialisation was then too far at some codes | fourteen nodes, adding load_p, load_n and the CMFB's tail and ref_load: no fallback at tt, ss_cold and ff_hot and at both 1.62 V, 105 C crossings (linearity, extracted array) |
+| Nodesets on every array node (768) made a 41-code sweep take 97 s against 13 s, and nodesets on every node of the channel made most codes fall back (linearity, tt, schematic, not committed) | each nodeset costs a search of its matrix row at every clamped iteration, and a select line or driver node held at code 128's value is wrong for every code that flips that bit | nodesets only on loop nodes whose values hardly move with the code |
+| The CMFB mirror widened from W 11.4 to 13.8 to centre the output common mode cut the common-mode margin at ff_hot from 62.2 to 51.4 degrees (loop, ff_hot, schematic) | the wider mirror raises the common-mode loop gain by the same 21 % as its DC current | rejected; the extra current now comes from the reference half (Output common mode below) |
+
+## Linearity sweep
+
+The linearity bench is a command bench (benches/linearity.py) that runs ngspice twice in its
+run folder. The first pass finds the operating point at code 128 of the corner and mismatch sample
+at hand, by gmin stepping. The second pass writes those voltages as nodesets on fourteen loop
+nodes (outputs, summing nodes, CMFB and OTA inner nodes) and sweeps all 256 codes with KLU,
+reltol 1e-6 and vntol 1e-9. Because the sign-off's HSPICE compatibility makes ngspice find every
+sweep point as a fresh operating point, the nodesets steer each point, and each code then
+converges directly in about 26 Newton iterations. No number is typed in for a corner, so the
+same bench serves every corner, sample and crossing. The bench prints the CPU seconds of each pass
+(`sweep_cpu_s`, `operating_point_cpu_s`) and the number of codes that still fell back
+(`sweep_fallbacks`).
+
+| Run (linearity, nominal, extracted array) | sweep_cpu_s | operating_point_cpu_s | sweep_fallbacks |
+|---|---|---|---|
+| tt | 75.0 | 5.1 | 0 |
+| ss_cold | 78.1 | 6.1 | 0 |
+| ff_hot | 64.5 | 6.3 | 0 |
+| ss_cold at 105 C (array_headroom_hot) | 65.2 | 5.2 | 0 |
+| ff_hot at 1.62 V, 105 C (array_headroom_hot) | 70.7 | 5.6 | 0 |
+
+These ran through `signoff sim` with six to eight other simulations on the machine's eight cores.
+The old deck needed about 6 CPU minutes alone at tt. The sweep's figures at tt are the same as
+the old deck's to the printed digit (span 509.31 mV, DNL -0.003 to 0.0015 LSB, INL -0.072 to
+0.072 LSB, linearity, tt, schematic of commit a989a78, both decks).
+
+`make sweep-check` runs the nodeset sweep and a reference sweep with no nodesets, where every
+code is found by gmin stepping with the same tolerances, and prints the largest difference over
+the 256 codes. Its limit is 2 uV (0.001 LSB).
+
+SWEEP_CHECK_RESULTS
+
+## Output common mode
+
+The CMFB compares the sense node, the mean of the outputs, with vcm, and its sense-side current
+is mirrored into the OTA's load gates. At balance each half of its pair carries half the tail,
+about 4.8 uA at tt, and a mirror of 1.70 times the diode gave the loads 45.9 uA each against the
+55.7 uA they must sink (the folding current less half the input tail, plus the array's common
+part). The loop made up the difference by unbalancing its pair, which needed the sense node 20 mV
+above vcm (an op at code 128, tt, schematic). The linearity bench now prints the worst output
+common-mode error over the 256 codes (`cm_error_mv`).
+
+Raising the mirror ratio alone also raises the common-mode loop gain, which cost 11 degrees of
+margin at ff_hot (Failures met). The extra current now comes from the reference half of the pair.
+The sense-side mirror is 1.88 times the diode and the reference side adds 0.18 times its own
+current, which falls as the sense side rises. The loads get 2.06 times half the tail at balance,
+while the small-signal gain is that of the old 1.70 mirror.
+
+| Corner | cm_error_mv before (schematic, commit a989a78) | cm_error_mv after (extracted array) | pm_cm after (loop) |
+|---|---|---|---|
+| tt | 19.93 | -4.85 | 73.0 |
+| ss_cold | 36.49 | 14.58 | 85.1 (schematic) |
+| ff_hot | 9.00 | -21.18 | 60.9 (schematic) |
+
+The remaining spread follows the ratio between the CMFB's tail, a copy of iref, and the load
+current, which follows the folding sources and the input tail, so the two move apart by about
+15 % between ss_cold and ff_hot. Taking the CMFB's balance current from the folding-source bias
+would remove most of it and is not done. The headroom rows hold at every corner with the error
+as it is.
+
+## Loop gain
+
+The loop bench prints the loop gain at 10 Hz, where it is flat (`gain_diff_db`, `gain_cm_db`).
+
+| Corner (loop, nominal) | gain_diff_db at codes 0, 128, 255 | gain_cm_db |
+|---|---|---|
+| tt, extracted array | 45.93 to 46.42 | 51.49 to 51.90 |
+| ss_cold, schematic | 46.07 to 46.61 | 48.93 to 49.35 |
+| ff_hot, schematic | 45.18 to 45.66 | 52.85 to 53.26 |
+
+The 250 kOhm CMFB sense resistors load each output differentially, in parallel with the OTA's
+cascoded output resistance, so they bound the differential loop gain T, which the bench measures
+near 45 dB. The closed loop then falls short of Rf by 1/(1 + T), 0.52 % at ff_hot, which moves
+the span by about 2.5 mV and is removed by the endpoint fit. T is 0.48 dB lower at codes 0 and 255 than at 128, as the input pair
+carries the output current. Taking T as quadratic in the output, the error V/(1 + T(V)) less its
+endpoint line peaks at 0.015 LSB near a quarter of full scale at ff_hot, a small part of the
+0.09 LSB of INL there (linearity, ff_hot, schematic). The larger part of the INL is the 1/(gm Rf)
+output-current term described in Failures met.
 
 ## Crossings
 
