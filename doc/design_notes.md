@@ -67,7 +67,16 @@ the old deck's to the printed digit (span 509.31 mV, DNL -0.003 to 0.0015 LSB, I
 code is found by gmin stepping with the same tolerances, and prints the largest difference over
 the 256 codes. Its limit is 2 uV (0.001 LSB).
 
-SWEEP_CHECK_RESULTS
+| Run (`make sweep-check`, extracted array) | Largest difference (uV) | At code | Nodeset sweep CPU (s), fallbacks | Reference CPU (s), fallbacks |
+|---|---|---|---|---|
+| tt, nominal | 0.149 | 184 | 64.8, 0 | 585.9, 254 |
+| ss_cold, nominal | 0.100 | 180 | 79.6, 0 | 754.4, 253 |
+| ss_cold, mismatch sample 1 | 0.123 | 181 | 89.2, 0 | 795.1, 253 |
+| ss_cold, mismatch sample 2 | 0.105 | 77 | 79.9, 0 | 785.1, 253 |
+
+The nodeset sweep stays within 0.15 uV (0.0001 LSB) of the reference at every code, so it adds no
+solver error that the DNL and INL rows could see, and it is about nine times faster. The
+reference's first code and one more converge directly, so it reports 253 or 254 fallbacks.
 
 ## Output common mode
 
