@@ -76,7 +76,7 @@ the 256 codes. Its limit is 2 uV (0.001 LSB).
 
 The nodeset sweep stays within 0.15 uV (0.0001 LSB) of the reference at every code, so it adds no
 solver error that the DNL and INL rows could see, and it is about nine times faster. The
-reference's first code and one more converge directly, so it reports 253 or 254 fallbacks.
+reference found 253 or 254 of its 256 codes by gmin stepping.
 
 ## Output common mode
 
