@@ -16,10 +16,7 @@ vclamp clamp_src 0 0
 rclamp clamp_src clamp 1k
 
 * the channel's loop around the array under test, wired as in thresh_core
-* The header alone takes its own supply, so the sweep can switch the OTA and CMFB off
-* without touching the bias block that feeds the array's gate lines.
-vloop vdd_loop 0 {vdd}
-xheader vdd_loop 0 bias_en vdda thresh_header
+xheader vdd 0 bias_en vdda thresh_header
 xbias vdd vdda 0 iref bias_en vbp vbpc vcm ib_n ib_p ib_pc ib_cm thresh_bias
 xota vdda 0 suma_loop sumb_loop outp outn cmfb ib_n ib_p ib_pc thresh_ota
 xcmfb vdda 0 outp outn vcm cmfb ib_cm thresh_cmfb
@@ -80,7 +77,12 @@ xarray vdd 0 vbp vbpc suma sumb sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
 
 .control
 set num_threads=1
-option klu
+
+* shunt every node with 1 TOhm
+* Without it the open OTA loop sends each sweep step to gmin stepping, source stepping or the
+* transient operating point, which gave group currents up to 3 LSB wrong. A shunt passes about
+* 1 pA a node, the same at every step, so it cancels in the group currents.
+option klu rshunt=1e12
 save v(suma) v(sumb) v(vbp) v(vbpc) i(vsuma) i(vsumb)
 
 * find the summing nodes at mid-scale inside the loop
@@ -96,10 +98,6 @@ alter rholda = 1m
 alter rholdb = 1m
 alter rlinka = 1t
 alter rlinkb = 1t
-
-* switch the loop off, because the DC sweep falls back to gmin and source stepping at every
-* step while the open OTA loop is still powered
-alter vloop dc = 0
 
 * steer each bit to a in turn
 option reltol=1e-6 vntol=1e-9

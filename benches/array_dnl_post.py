@@ -11,6 +11,9 @@ from thresh import linearity  # noqa: E402
 
 BITS = 8
 
+# A group this far from its binary weight means a sweep point that did not converge, not mismatch.
+WEIGHT_TOLERANCE = 0.25
+
 
 def read_groups(path):
     """Currents into suma and sumb at steps 0 to 8 of the sweep."""
@@ -43,6 +46,11 @@ def transfer(current_a, current_b):
     if difference.shape != (BITS + 1,) or not np.all(np.isfinite(difference)):
         raise linearity.SweepError("group currents are missing or not finite")
     groups = difference[1:] - difference[0]
+    weights = groups / groups.sum() * (2 ** BITS - 1)
+    nominal = 2.0 ** np.arange(BITS)
+    if np.any(np.abs(weights / nominal - 1) > WEIGHT_TOLERANCE):
+        raise linearity.SweepError("group currents far from binary weights: "
+                                   + " ".join(f"{weight:.3g}" for weight in weights))
     codes = np.arange(linearity.CODES)
     bits = (codes[:, None] >> np.arange(BITS)) & 1
     return codes, difference[0] + bits @ groups, groups

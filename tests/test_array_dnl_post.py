@@ -118,3 +118,10 @@ def test_main_exits_non_zero_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(linearity.SweepError):
         post.main()
+
+
+def test_unconverged_group_fails():
+    weights = [2 ** bit for bit in range(8)]
+    weights[2] = -3.0
+    with pytest.raises(linearity.SweepError):
+        post.transfer(*steps(weights))
