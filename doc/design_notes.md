@@ -36,6 +36,8 @@ folding sources are therefore pfet_01v8_lvt, whose gate sits near 0.54 V in the 
 | With nodesets on ten loop nodes, ss_cold and ff_hot swept with no fallback, but 4 of 8 codes at tt fell back once the vbpc diode, driver slice and dummy ring had landed (linearity, tt, codes 0 to 7, schematic and extracted array alike, and the extracted array with its capacitors removed) | not isolated; the ten nodes leave the OTA loads and the CMFB's reference half to Newton, and the start from junction initialisation was then too far at some codes | fourteen nodes, adding load_p, load_n and the CMFB's tail and ref_load: no fallback at tt, ss_cold and ff_hot and at both 1.62 V, 105 C crossings (linearity, extracted array) |
 | Nodesets on every array node (768) made a 41-code sweep take 97 s against 13 s, and nodesets on every node of the channel made most codes fall back (linearity, tt, schematic, not committed) | each nodeset costs a search of its matrix row at every clamped iteration, and a select line or driver node held at code 128's value is wrong for every code that flips that bit | nodesets only on loop nodes whose values hardly move with the code |
 | The CMFB mirror widened from W 11.4 to 13.8 to centre the output common mode cut the common-mode margin at ff_hot from 62.2 to 51.4 degrees (loop, ff_hot, schematic) | the wider mirror raises the common-mode loop gain by the same 21 % as its DC current | rejected; the extra current now comes from the reference half (Output common mode below) |
+| The first array_dnl deck took 130 s a run, 167 s of it in subcircuit and parameter expansion (array, tt, extracted) | the whole channel, with a second extracted array, was in the deck | the array under test closes the channel's loop itself for the operating point, then bench link resistors hand its summing nodes to holding sources |
+| With the loop open but powered, 4 of 60 array_dnl runs settled only through ngspice's transient operating point and gave -2.93 to +0.27 LSB (array, tt and ff_hot, extracted); powering the loop down instead failed at every step at ss_cold | nodes of the opened or dead loop left nearly floating at reltol 1e-6 | the bench sets rshunt 1e12 (1 pA at 1 V on each node, far below the 100 nA unit); no fallback in 60 runs, nominal DNL within 0.0002 LSB, and the post script refuses a group current more than 25 % from its binary weight |
 
 ## Linearity sweep
 
@@ -124,6 +126,26 @@ carries the output current. Taking T as quadratic in the output, the error V/(1 
 endpoint line peaks at 0.015 LSB near a quarter of full scale at ff_hot, a small part of the
 0.09 LSB of INL there (linearity, ff_hot, schematic). The larger part of the INL is the 1/(gm Rf)
 output-current term described in Failures met.
+
+## Array layout
+
+layout/thresh_array.py draws the unit as cells/thresh_unit.spice has it and places the map of
+thresh/array_map.py, the same function that writes the netlist, inside a ring of 68 dummy units
+with every terminal on vdd. The array sits in one n-well with an n-tap strip under every source
+pair and an n-tap guard ring, and a p-tap guard ring outside the well is the array's vss port.
+`signoff run signoff/thresh_array.toml` (-j 3, working tree of commit 52d2858) passed with zero
+Magic and KLayout DRC errors, an LVS match of 1620 devices and 22 ports, 196,570 um2 and
+38,234 fF of extracted wiring, and array_dnl from -0.322 to +0.313 LSB over 20 samples at each
+corner, worst at ss_cold sample 7.
+
+The extracted summing nodes carry 1,878 fF (suma) and 1,941 fF (sumb) of wiring, against the
+0.2 pF that the schematic estimated, because each 846 um row runs beside the horizontal L 20
+source strips and each sum track runs beside select slot 0. The extra load lowered the channel's
+differential margin at tt from 74.3 to 72.3 degrees (loop, tt, schematic against extracted array)
+and slowed the wake at ss_cold from 1.13 us (schematic, .ci/run of 2026-12-22) to 1.30 us (wake,
+ss_cold, extracted array). The 3.4 % difference between the two summing nodes is a common-mode
+load to first order and is not yet removed. A narrower unit, with the source pair stacked
+vertically near the 6 by 24 um pitch of the estimate, would shorten the rows and is not done.
 
 ## Crossings
 
