@@ -153,8 +153,8 @@ The .ci/run of 2026-12-23 (commit df0269f, extracted array) met every built row.
 closer to their limits than in the run of 2026-12-22 on the schematic: DNL reached 0.438 LSB at
 ss_cold sample 19 against 0.5 (was 0.27), and the mid-scale offset reached -3.45 mV at 3 sigma
 against 4 mV (was 2.53). The ring units, the extracted netlist's own device order and the added
-CMFB device change which mismatch numbers each device draws, so these are other samples of the
-same spread rather than a shift of it. The plan budgets a DNL sigma of 0.145 LSB at ss_cold at
+CMFB device change which mismatch numbers each device draws, so these are other draws; whether the spread
+itself moved was not checked. The plan budgets a DNL sigma of 0.145 LSB at ss_cold at
 code 128, whose 3 sigma is 0.44 LSB, and leaves room to grow the unit toward 45 um2 if the slow
 corner needs it.
 
