@@ -96,7 +96,7 @@ def simulate(deck):
 def operating_point(folder):
     """Loop-node voltages of this corner and sample at the start code."""
     data = folder / "operating_point.dat"
-    control = (f"alter vcode dc = {START_CODE}\nop\nset wr_vecnames\n"
+    control = (f"alter vcode dc = {START_CODE}\nop\nset wr_singlescale\nset wr_vecnames\n"
                f"wrdata {data.name} " + " ".join(f"v({node})" for node in LOOP_NODES))
     write_deck(folder / "operating_point.sp", "linearity: operating point at the start code", [], control)
     _, cpu = simulate(folder / "operating_point.sp")
