@@ -68,8 +68,9 @@ Rebuilt from `.ci/run, fresh clone of commit df0269f, empty HOME, 2026-12-23, be
 
 ![transfer, DNL and INL at tt](doc/transfer_tt.png)
 
-doc/transfer_tt.png is the nominal transfer at tt from `make typ` (linearity, tt, extracted
-array): span 508.13 mV, smallest step 1.987 mV, DNL -0.003 to 0.0015 LSB, INL -0.073 to
+doc/transfer_tt.png is the nominal transfer at tt, drawn by `python3 -m thresh.plot` from the
+transfer of `signoff sim signoff/bei_thresh.toml linearity --corner tt`, the two steps of
+`make typ` (linearity, tt, extracted array, commit dfde3c9): span 508.13 mV, smallest step 1.987 mV, DNL -0.003 to 0.0015 LSB, INL -0.073 to
 0.073 LSB. The S-shaped INL follows the input pair's gm, which changes as the pair
 carries the output current (doc/design_notes.md).
 
