@@ -1,0 +1,89 @@
+// thresh_seq: wake-up sequencer of the threshold channel, on the always-on supply vccd.
+//
+// On wake (sleep falling) it enables the bias, releases the output clamp N_CLAMP cycles later
+// and raises ready N_READY cycles after the bias, all on a 50 MHz clock.
+//   edge 1, 2           sleep passes the two-flop synchroniser
+//   edge 3              bias_en rises, count becomes 1
+//   edge 2 + N_CLAMP    clamp falls
+//   edge 2 + N_READY    ready rises, the gated clock stops
+// Sleep at any time (asynchronous, synchronised here) and reset (asynchronous assertion) both
+// return it to the asleep state: bias_en low, clamp high, ready low, count zero.
+//
+// Flops: 2 synchroniser + 7 count + 3 outputs = 12. Only the synchroniser runs while asleep;
+// the count and the outputs run on a gated clock that is on only while they have to move.
+//
+// Reset is released with no synchroniser of its own: reset leaves the synchroniser at asleep,
+// where every flop's next value equals its reset value and the gated clock is off, so a release
+// near a clock edge changes no flop but the synchroniser's first stage.
+module thresh_seq #(
+    // clamp released at edge 2 + N_CLAMP after sleep falls (cycle 40, about 0.8 us)
+    parameter int N_CLAMP = 38,
+    // ready raised at edge 2 + N_READY after sleep falls (cycle 90, 1.8 us): the slowest
+    // wake run settles within 1.3 us of sleep falling (doc/design_notes.md, Sequencer)
+    parameter int N_READY = 88
+) (
+    input  logic clk,      // 50 MHz, free-running
+    input  logic rst_n,    // asynchronous reset, low active
+    input  logic sleep,    // high while the core is power-gated, asynchronous
+    output logic bias_en,  // enables the header and the biases
+    output logic clamp,    // holds outp and outn at vss while high
+    output logic ready     // the threshold is settled
+);
+  localparam int COUNT_BITS = 7;
+  localparam logic [COUNT_BITS-1:0] CLAMP_COUNT = COUNT_BITS'(N_CLAMP);
+  localparam logic [COUNT_BITS-1:0] READY_COUNT = COUNT_BITS'(N_READY);
+
+  initial begin
+    if (N_READY >= 2 ** COUNT_BITS || N_CLAMP >= N_READY || N_CLAMP < 1)
+      $error("thresh_seq: N_CLAMP %0d and N_READY %0d out of range", N_CLAMP, N_READY);
+  end
+
+  // two-flop synchroniser of the asynchronous sleep, set by reset
+  logic sleep_meta, sleep_sync;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sleep_meta <= 1'b1;
+      sleep_sync <= 1'b1;
+    end else begin
+      sleep_meta <= sleep;
+      sleep_sync <= sleep_meta;
+    end
+  end
+
+  logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-1:0] count_next;
+  logic asleep_idle, awake_done, run;
+
+  // nothing left to move: asleep with every output at rest, or awake with ready raised
+  assign asleep_idle = sleep_sync && (count == '0) && !bias_en && clamp && !ready;
+  assign awake_done  = !sleep_sync && ready;
+  assign run         = !(asleep_idle || awake_done);
+
+  logic gated_clk;
+  thresh_clock_gate u_gate (
+      .clk      (clk),
+      .enable   (run),
+      .gated_clk(gated_clk)
+  );
+
+  assign count_next = (count == READY_COUNT) ? count : count + 1'b1;
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count   <= '0;
+      bias_en <= 1'b0;
+      clamp   <= 1'b1;
+      ready   <= 1'b0;
+    end else if (sleep_sync) begin
+      count   <= '0;
+      bias_en <= 1'b0;
+      clamp   <= 1'b1;
+      ready   <= 1'b0;
+    end else begin
+      count   <= count_next;
+      bias_en <= 1'b1;
+      clamp   <= (count_next < CLAMP_COUNT);
+      ready   <= (count_next >= READY_COUNT);
+    end
+  end
+endmodule
