@@ -90,5 +90,10 @@ readme: venv
 pending:
 	cat signoff/pending
 
+# the Verilog-A model, the sequencer's co-simulation and its flow, each with its own targets
+include model/model.mk
+include tb/tb.mk
+include flow/flow.mk
+
 clean:
 	rm -rf build
