@@ -6,8 +6,9 @@
 //   edge 3              bias_en rises, count becomes 1
 //   edge 2 + N_CLAMP    clamp falls
 //   edge 2 + N_READY    ready rises, the gated clock stops
-// Sleep at any time (asynchronous, synchronised here) and reset (asynchronous assertion) both
-// return it to the asleep state: bias_en low, clamp high, ready low, count zero.
+// Sleep at any time and reset both return it to the asleep state: bias_en low, clamp high,
+// ready low, count zero. Sleep drops ready at once, before its synchroniser, because the
+// threshold stops being valid as soon as the core is gated; clamp and bias_en follow on edge 3.
 //
 // Flops: 2 synchroniser + 7 count + 3 outputs = 12. Only the synchroniser runs while asleep;
 // the count and the outputs run on a gated clock that is on only while they have to move.
@@ -29,6 +30,7 @@ module thresh_seq #(
     output logic clamp,    // holds outp and outn at vss while high
     output logic ready     // the threshold is settled
 );
+  logic ready_held;
   localparam int COUNT_BITS = 7;
   localparam logic [COUNT_BITS-1:0] CLAMP_COUNT = COUNT_BITS'(N_CLAMP);
   localparam logic [COUNT_BITS-1:0] READY_COUNT = COUNT_BITS'(N_READY);
@@ -55,8 +57,8 @@ module thresh_seq #(
   logic asleep_idle, awake_done, run;
 
   // nothing left to move: asleep with every output at rest, or awake with ready raised
-  assign asleep_idle = sleep_sync && (count == '0) && !bias_en && clamp && !ready;
-  assign awake_done  = !sleep_sync && ready;
+  assign asleep_idle = sleep_sync && (count == '0) && !bias_en && clamp && !ready_held;
+  assign awake_done  = !sleep_sync && ready_held;
   assign run         = !(asleep_idle || awake_done);
 
   logic gated_clk;
@@ -73,17 +75,20 @@ module thresh_seq #(
       count   <= '0;
       bias_en <= 1'b0;
       clamp   <= 1'b1;
-      ready   <= 1'b0;
+      ready_held <= 1'b0;
     end else if (sleep_sync) begin
       count   <= '0;
       bias_en <= 1'b0;
       clamp   <= 1'b1;
-      ready   <= 1'b0;
+      ready_held <= 1'b0;
     end else begin
       count   <= count_next;
       bias_en <= 1'b1;
       clamp   <= (count_next < CLAMP_COUNT);
-      ready   <= (count_next >= READY_COUNT);
+      ready_held <= (count_next >= READY_COUNT);
     end
   end
+
+  // drop ready with sleep itself, ahead of the synchroniser
+  assign ready = ready_held & ~sleep;
 endmodule
