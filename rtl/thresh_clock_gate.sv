@@ -1,4 +1,4 @@
-// thresh_clock_gate: latch-based clock gate of the sequencer's counter and outputs.
+// Latch-based clock gate
 // The enable is taken while the clock is low and held while it is high, so the gated
 // clock has no glitch. Synthesis on sky130hd maps it to a low-transparent latch and an AND.
 module thresh_clock_gate (

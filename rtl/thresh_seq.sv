@@ -1,21 +1,4 @@
-// thresh_seq: wake-up sequencer of the threshold channel, on the always-on supply vccd.
-//
-// On wake (sleep falling) it enables the bias, releases the output clamp N_CLAMP cycles later
-// and raises ready N_READY cycles after the bias, all on a 50 MHz clock.
-//   edge 1, 2           sleep passes the two-flop synchroniser
-//   edge 3              bias_en rises, count becomes 1
-//   edge 2 + N_CLAMP    clamp falls
-//   edge 2 + N_READY    ready rises, the gated clock stops
-// Sleep at any time and reset both return it to the asleep state: bias_en low, clamp high,
-// ready low, count zero. Sleep drops ready at once, before its synchroniser, because the
-// threshold stops being valid as soon as the core is gated; clamp and bias_en follow on edge 3.
-//
-// Flops: 2 synchroniser + 7 count + 3 outputs = 12. Only the synchroniser runs while asleep;
-// the count and the outputs run on a gated clock that is on only while they have to move.
-//
-// Reset is released with no synchroniser of its own: reset leaves the synchroniser at asleep,
-// where every flop's next value equals its reset value and the gated clock is off, so a release
-// near a clock edge changes no flop but the synchroniser's first stage.
+// Wake-up sequencer of the threshold channel
 module thresh_seq #(
     // clamp released at edge 2 + N_CLAMP after sleep falls (cycle 40, about 0.8 us)
     parameter int N_CLAMP = 38,
@@ -30,7 +13,9 @@ module thresh_seq #(
     output logic clamp,    // holds outp and outn at vss while high
     output logic ready     // the threshold is settled
 );
-  logic ready_held;
+  // Edges after sleep falls: 1 and 2 synchronise it, 3 raises bias_en with count 1,
+  // 2 + N_CLAMP releases the clamp and 2 + N_READY raises ready, which stops the gated clock.
+  // Flops: 2 synchroniser, 7 count, 3 outputs.
   localparam int COUNT_BITS = 7;
   localparam logic [COUNT_BITS-1:0] CLAMP_COUNT = COUNT_BITS'(N_CLAMP);
   localparam logic [COUNT_BITS-1:0] READY_COUNT = COUNT_BITS'(N_READY);
@@ -54,13 +39,18 @@ module thresh_seq #(
 
   logic [COUNT_BITS-1:0] count;
   logic [COUNT_BITS-1:0] count_next;
+  logic ready_held;
   logic asleep_idle, awake_done, run;
 
-  // nothing left to move: asleep with every output at rest, or awake with ready raised
+  // Run the gated clock only while an output must still move, so that only the
+  // synchroniser is clocked in sleep.
   assign asleep_idle = sleep_sync && (count == '0) && !bias_en && clamp && !ready_held;
   assign awake_done  = !sleep_sync && ready_held;
   assign run         = !(asleep_idle || awake_done);
 
+  // Reset needs no synchroniser of its own. It leaves the synchroniser at asleep, where every
+  // gated flop's next value is its reset value and the gated clock is off, so a release near
+  // an edge can only disturb the synchroniser's first stage.
   logic gated_clk;
   thresh_clock_gate u_gate (
       .clk      (clk),
@@ -72,19 +62,19 @@ module thresh_seq #(
 
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      count   <= '0;
-      bias_en <= 1'b0;
-      clamp   <= 1'b1;
+      count      <= '0;
+      bias_en    <= 1'b0;
+      clamp      <= 1'b1;
       ready_held <= 1'b0;
     end else if (sleep_sync) begin
-      count   <= '0;
-      bias_en <= 1'b0;
-      clamp   <= 1'b1;
+      count      <= '0;
+      bias_en    <= 1'b0;
+      clamp      <= 1'b1;
       ready_held <= 1'b0;
     end else begin
-      count   <= count_next;
-      bias_en <= 1'b1;
-      clamp   <= (count_next < CLAMP_COUNT);
+      count      <= count_next;
+      bias_en    <= 1'b1;
+      clamp      <= (count_next < CLAMP_COUNT);
       ready_held <= (count_next >= READY_COUNT);
     end
   end
