@@ -19,7 +19,7 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-.PHONY: venv all test typ slow fast corners crossings blocks gmid models array layout layout-picture sweep-check signoff readme pending clean
+.PHONY: venv all test typ slow fast corners crossings blocks gmid models array layout layout-picture sweep-check signoff readme plots pending clean
 
 # measurement code tests
 test: venv
@@ -86,6 +86,16 @@ signoff:
 RUN ?= signoff run of both configurations
 readme: venv
 	$(PYTHON) -m thresh.results "$(RUN)" signoff/bei_thresh.toml=build/signoff/bei_thresh/spec/table.md signoff/thresh_array.toml=build/signoff/thresh_array/spec/table.md
+
+# datasheet plots from the run folders of the last whole signoff run
+RUN_DIR ?= build/signoff/bei_thresh/spec
+plots: venv
+	$(PYTHON) -m thresh.plot corners $(RUN_DIR) doc/transfer_corners.png \
+		--title "transfer error, DNL and INL, nominal, extracted array"
+	$(PYTHON) -m thresh.plot loop $(RUN_DIR) doc/loop_gain.png \
+		--title "loop gain at code 128, 2 pF per output, extracted array"
+	$(PYTHON) -m thresh.plot wake $(RUN_DIR) doc/wake_sequencer.png \
+		--title "wake at code 255, thresh_seq acting, extracted array"
 
 pending:
 	cat signoff/pending

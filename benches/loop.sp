@@ -64,6 +64,15 @@ foreach code 0 128 255
     * margin from the phase lost since 10 kHz, the low-frequency phase taken to its nearest
     * multiple of 360 degrees
     let margin = 180 + phase_cross - 360 * floor((phase_low + 180) / 360)
+    * keep the loop gain for the datasheet's plot
+    set wr_singlescale
+    set wr_vecnames
+    if $sign < 0
+      set name = loop_differential_code$code
+    else
+      set name = loop_common_code$code
+    end
+    wrdata $name tdb tphase
     if $sign < 0
       echo "loop code $code differential: gain $&gain_low dB and phase $&phase_low deg at 10 Hz, crossing $&fcross Hz"
       echo "pm_diff_deg = $&margin"
