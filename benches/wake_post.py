@@ -1,4 +1,4 @@
-"""Wake-up figures from the channel's wake transient."""
+"""Wake-up figures from the channel's wake transient, timed from sleep falling."""
 
 import os
 import sys
@@ -8,45 +8,99 @@ import numpy as np
 
 TOLERANCE = 1e-3
 FINAL_WINDOW = (4.5e-6, 5.0e-6)
+COLUMNS = ("vth", "v(sleep)", "v(clk)", "v(ready)")
+
+
+def fail(message):
+    sys.exit(f"wake_post: {message}")
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_wave(path):
+    if not path.is_file():
+        fail(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        data = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
+    except ValueError:
+        fail(f"{path} holds text that is not a number")
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
+        fail(f"{path} holds no usable waveform")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        fail(f"{path} has no column {', '.join(missing)}")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path} holds a value that is not finite")
+    return data[:, 0], {name: data[:, names.index(name)] for name in COLUMNS}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "wake_wave.dat"
-    if not path.is_file():
-        sys.exit(f"wake_post: {path} was not written")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    data = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
-    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
-        sys.exit(f"wake_post: {path} holds no usable waveform")
-    time = data[:, 0]
-    vth = data[:, names.index("vth")]
-    ready = data[:, names.index("v(ready)")]
-    if time[-1] < FINAL_WINDOW[1] * 0.999:
-        sys.exit(f"wake_post: transient stopped at {time[-1]:.3e} s")
+    time, wave = read_wave(folder / "wake_wave.dat")
+    print(f"wake_post: {time.size} points to {1e6 * time[-1]:.3f} us")
+
+    # wake at the first fall of sleep through half its swing
+    sleep = wave["v(sleep)"]
+    if sleep[0] - sleep.min() < 0.5:
+        fail("sleep never falls")
+    falls = crossings(time, sleep, 0.5 * (sleep[0] + sleep.min()), rising=False)
+    if falls.size == 0:
+        fail("sleep never falls")
+    wake = float(falls[0])
+    if time[-1] < wake + FINAL_WINDOW[1] * 0.999:
+        fail(f"transient stopped at {time[-1]:.3e} s, {1e6 * (time[-1] - wake):.3f} us after the wake")
 
     # final value from the last half microsecond
-    window = (time >= FINAL_WINDOW[0]) & (time <= FINAL_WINDOW[1])
+    vth = wave["vth"]
+    window = (time >= wake + FINAL_WINDOW[0]) & (time <= wake + FINAL_WINDOW[1])
     final = float(np.mean(vth[window]))
-    outside = np.nonzero(np.abs(vth - final) > TOLERANCE)[0]
+    outside = np.nonzero((np.abs(vth - final) > TOLERANCE) & (time <= wake + FINAL_WINDOW[1]))[0]
     if outside.size == 0:
-        settle = 0.0
-    elif outside[-1] + 1 >= time.size or time[outside[-1] + 1] > FINAL_WINDOW[0]:
-        sys.exit("wake_post: the output never stays within 1 mV of its final value")
-    else:
-        settle = float(time[outside[-1] + 1])
+        fail("the output never leaves 1 mV of its final value, so no wake is seen")
+    last = outside[-1]
+    if time[last + 1] > wake + FINAL_WINDOW[0]:
+        fail("the output never stays within 1 mV of its final value")
+    settle = float(time[last + 1]) - wake
 
-    # ready edge at half swing
-    high = np.nonzero(ready > 0.5 * ready.max())[0]
-    if high.size == 0 or ready.max() < 0.5:
-        sys.exit("wake_post: ready never rises")
-    ready_time = float(time[high[0]])
+    # ready at half swing, which must be low at the wake
+    ready = wave["v(ready)"]
+    swing = ready.max() - ready.min()
+    if swing < 0.5:
+        fail("ready never rises")
+    level = ready.min() + 0.5 * swing
+    if np.interp(wake, time, ready) > level:
+        fail("ready is already high at the wake")
+    rises = crossings(time, ready, level, rising=True)
+    rises = rises[rises > wake]
+    if rises.size == 0:
+        fail("ready never rises after the wake")
+    ready_time = float(rises[0]) - wake
+
+    # clock cycles, counted as rising edges after the wake up to ready
+    clock = wave["v(clk)"]
+    if clock.max() - clock.min() < 0.5:
+        fail("the clock never toggles")
+    edges = crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=True)
+    cycles = int(np.count_nonzero((edges > wake) & (edges <= wake + ready_time)))
+    if cycles == 0:
+        fail("no clock edge between the wake and ready")
 
     print(f"final_mv = {1e3 * final:.3f}")
     print(f"settle_us = {1e6 * settle:.4f}")
     print(f"ready_us = {1e6 * ready_time:.4f}")
     print(f"ready_slack_us = {1e6 * (ready_time - settle):.4f}")
+    print(f"ready_cycles = {cycles}")
 
 
 if __name__ == "__main__":
