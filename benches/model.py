@@ -1,0 +1,274 @@
+"""Verilog-A model of the channel against its transistors, same corner and sample."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import linearity  # noqa: E402
+import linearity_post  # noqa: E402
+from thresh import model_fit  # noqa: E402
+from thresh.linearity import CODES, SweepError, endpoint_fit, figures  # noqa: E402
+
+OSDI = Path("build/model/thresh_channel.osdi")
+SOURCE = Path("model/thresh_channel.va")
+
+# injected current out of sumb into suma; the differential current is twice it, and the
+# seven points reach past the array's 25.5 uA at both ends
+INJECT = (-13.5e-6, 13.5e-6, 4.5e-6)
+INJECT_POINTS = 7
+INJECT_ZERO = 3
+
+# Solver tolerance leaves well under 1 uV between the block deck and the channel deck, while a
+# different mismatch draw moves the code-128 threshold by millivolts.
+SAME_SAMPLE_LIMIT = 20e-6
+
+# the compiled model against the fit's own equations, far below the 0.2 LSB (0.4 mV) it is held to
+EQUATIONS_LIMIT = 1e-6
+
+# ngspice messages that linearity.simulate lets pass and that void a run here
+MORE_ERRORS = re.compile(r"unrecognized parameter|model issue|no such command|unable to|cannot open|"
+                         r"couldn't be loaded|undefined parameter|is not a valid|unknown (?:subckt|model|device)",
+                         re.IGNORECASE)
+
+HOLD = """
+* hold the summing nodes and outputs where the channel's operating point put them, then step
+* each bit alone
+alter vholda dc = {a:.9e}
+alter vholdb dc = {b:.9e}
+alter vholdp dc = {p:.9e}
+alter vholdn dc = {n:.9e}
+alter rholda = 1m
+alter rholdb = 1m
+alter rholdp = 1m
+alter rholdn = 1m
+alter rlinka = 1t
+alter rlinkb = 1t
+alter iinject dc = 0
+save i(vholda) i(vholdb)
+dc vstep 0 8 1
+set wr_singlescale
+set wr_vecnames
+wrdata model_groups.dat i(vholda) i(vholdb)
+"""
+
+TRANSFER = f"""
+* inject a differential current at code 128, loop closed
+save v(vdd) v(suma) v(sumb) v(outp) v(outn) i(vprobea) i(vprobeb) i(vholda) i(vholdb)
+dc iinject {INJECT[0]:.4g} {INJECT[1]:.4g} {INJECT[2]:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata model_transfer.dat v(vdd) v(suma) v(sumb) v(outp) v(outn) i(vprobea) i(vprobeb)
+"""
+
+
+def check_log(deck, text):
+    errors = [line for line in text.splitlines() if MORE_ERRORS.search(line)]
+    if errors:
+        raise SweepError(f"{deck.name}: {errors[:3]}")
+
+
+def block_deck(folder, nodesets, transfer=True):
+    """Write and run the block deck from the channel's operating point: the injected transfer, if
+    asked for, then the group steps with the summing nodes and outputs held."""
+    root = Path.cwd()
+    held = {}
+    for line in nodesets:
+        match = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(\S+)", line.strip())
+        if not match:
+            raise SweepError(f"unreadable nodeset {line!r}")
+        held[match[1]] = float(match[2])
+    try:
+        hold = HOLD.format(a=held["xdut.suma"], b=held["xdut.sumb"], p=held["outp"], n=held["outn"])
+    except KeyError as missing:
+        raise SweepError(f"the operating point lacks {missing}") from None
+
+    # the block deck's summing nodes are pins of its channel copy, so they sit at the top level
+    nodesets = [line.replace("v(xdut.suma)", "v(suma)").replace("v(xdut.sumb)", "v(sumb)") for line in nodesets]
+    start = TRANSFER if transfer else ""
+    lines = ["model: block runs of the channel",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {root}/cells/thresh_channel.spice",
+             f".include {root}/benches/code_pins.spice",
+             f".include {root}/benches/model_blocks.spice",
+             linearity.OPTIONS,
+             *nodesets,
+             ".control", start.strip(), hold.strip(), ".endc", ".end"]
+    lines = [line for line in lines if line]
+    deck = folder / "model_blocks.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text, cpu = linearity.simulate(deck)
+    check_log(deck, text)
+    return cpu
+
+
+def read_groups(folder):
+    columns = linearity_post.read_columns(folder / "model_groups.dat")
+    steps = columns["v-sweep"]
+    if not np.array_equal(np.rint(steps), np.arange(model_fit.GROUP_CODES.size)):
+        raise SweepError("model_groups.dat: steps are not 0 to 8 in order")
+    return model_fit.fit_groups(columns["i(vholda)"], columns["i(vholdb)"])
+
+
+def read_transfer(folder):
+    columns = linearity_post.read_columns(folder / "model_transfer.dat")
+    injected = columns["i-sweep"]
+    if injected.size != INJECT_POINTS or abs(injected[INJECT_ZERO]) > 1e-12:
+        raise SweepError(f"model_transfer.dat: {injected.size} points, {INJECT_POINTS} wanted with zero "
+                         f"at point {INJECT_ZERO}")
+    current = columns["i(vprobea)"] - columns["i(vprobeb)"]
+    vin = columns["v(suma)"] - columns["v(sumb)"]
+    vth = columns["v(outp)"] - columns["v(outn)"]
+    common = 0.5 * (columns["v(outp)"] + columns["v(outn)"])
+    parameters, residual = model_fit.fit_transfer(current, vin, vth, common, float(np.mean(columns["v(vdd)"])))
+    return parameters, residual, float(vth[INJECT_ZERO])
+
+
+def model_sweep(folder, parameters):
+    """256-code sweep of the Verilog-A model in the linearity bench's own circuit."""
+    root = Path.cwd()
+    osdi = root / OSDI
+    if not osdi.is_file() or osdi.stat().st_mtime < (root / SOURCE).stat().st_mtime:
+        raise SweepError(f"{OSDI} is missing or older than {SOURCE}: run make model")
+
+    # the model stands in for the transistor subcircuit under the same name
+    (folder / "model_channel.spice").write_text("\n".join([
+        "* thresh_channel as the Verilog-A model with this run's parameters",
+        ".subckt thresh_channel vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7",
+        "+ outp outn",
+        "nmodel vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn channel_model",
+        model_fit.model_card("channel_model", parameters),
+        ".ends thresh_channel", ""]))
+    vdd = os.environ.get("SIGNOFF_VDD")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if vdd is None or temp is None:
+        raise SweepError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
+    lines = ["model: 256-code sweep of the Verilog-A model",
+             f".param vdd={float(vdd)}",
+             f".temp {float(temp)}",
+             f".include {folder.resolve()}/model_channel.spice",
+             f".include {root}/benches/code_pins.spice",
+             f".include {root}/benches/linearity_circuit.spice",
+             linearity.OPTIONS,
+             ".control",
+             f"pre_osdi {osdi}",
+             "save v(outp) v(outn)",
+             "dc vcode 0 255 1",
+             "let vth = v(outp) - v(outn)",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "wrdata model_sweep.dat vth",
+             ".endc", ".end"]
+    deck = folder / "model_sweep.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text, cpu = linearity.simulate(deck)
+    check_log(deck, text)
+    columns = linearity_post.read_columns(folder / "model_sweep.dat")
+    return np.rint(columns["v-sweep"]).astype(int), columns["vth"], cpu
+
+
+def group_dnl(groups, offset):
+    """DNL and INL of the array's differential current alone, endpoint fit."""
+    codes = np.arange(CODES)
+    parameters = {f"igroup{bit}": value for bit, value in enumerate(groups)}
+    parameters["ioffset"] = offset
+    return figures(codes, model_fit.code_current(parameters, codes))
+
+
+def print_parameters(parameters, groups):
+    unit = sum(groups) / 255
+    for bit, group in enumerate(groups):
+        print(f"igroup{bit}_na = {group * 1e9:.4f}")
+    for bit, group in enumerate(groups):
+        print(f"group{bit}_units = {group / unit:.5f}")
+    print(f"ioffset_na = {parameters['ioffset'] * 1e9:.5f}")
+    print(f"rf_kohm = {parameters['rf'] * 1e-3:.5f}")
+    print(f"gm_ms = {parameters['gm'] * 1e3:.5f}")
+    print(f"skew_per_ua = {parameters['skew'] * 1e-6:.6f}")
+    print(f"curve_per_ua2 = {parameters['curve'] * 1e-12:.3e}")
+    print(f"voffset_mv = {parameters['voffset'] * 1e3:.4f}")
+    print(f"vcm_ratio = {parameters['vcm_ratio']:.5f}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # find this corner's own loop voltages
+    print(f"model: channel operating point at code {linearity.START_CODE}", flush=True)
+    nodesets, op_cpu = linearity.operating_point(folder)
+
+    # block runs: injected transfer, then the group currents with the summing nodes held
+    print("model: block runs, transimpedance transfer and group currents", flush=True)
+    blocks_cpu = block_deck(folder, nodesets)
+    groups, offset = read_groups(folder)
+    parameters, residual, block_vth = read_transfer(folder)
+    parameters.update({f"igroup{bit}": float(group) for bit, group in enumerate(groups)})
+    parameters.update(ioffset=float(offset), tau_bias=model_fit.TAU_BIAS, tau_loop=model_fit.TAU_LOOP)
+
+    # transistors
+    print("model: transistor sweep, 256 codes", flush=True)
+    sweep_cpu, fallbacks = linearity.sweep(folder, "linearity_sweep", nodesets)
+    columns = linearity_post.read_columns(folder / "linearity_sweep.dat")
+    transistor_codes = np.rint(columns["v-sweep"]).astype(int)
+    transistor = figures(transistor_codes, columns["vth"])
+    _, transistor_inl, transistor_dnl = endpoint_fit(columns["vth"])
+
+    # model
+    print("model: Verilog-A sweep, 256 codes", flush=True)
+    model_codes, model_vth, model_cpu = model_sweep(folder, parameters)
+    model = figures(model_codes, model_vth)
+    _, model_inl, model_dnl = endpoint_fit(model_vth)
+    equations = np.max(np.abs(model_vth - model_fit.model_transfer(parameters, model_codes)))
+
+    # The block deck at code 128 with no injection is the channel at code 128, so a sample drawn
+    # differently would show here as a difference of millivolts.
+    same_sample = abs(block_vth - columns["vth"][linearity.START_CODE])
+    error, error_code = model_fit.inl_error(columns["vth"], model_vth)
+    print(f"inl_error_lsb = {error:.4f}")
+    print(f"inl_error_code = {error_code}")
+    print(f"dnl_error_lsb = {float(np.max(np.abs(model_dnl - transistor_dnl))):.4f}")
+    print(f"transistor_inl_lsb = {transistor['inl_lsb_worst']:.4f}")
+    print(f"transistor_dnl_lsb = {transistor['dnl_lsb_worst']:.4f}")
+    print(f"model_inl_lsb = {model['inl_lsb_worst']:.4f}")
+    print(f"model_dnl_lsb = {model['dnl_lsb_worst']:.4f}")
+    print(f"transistor_span_mv = {transistor['span_mv']:.4f}")
+    print(f"model_span_mv = {model['span_mv']:.4f}")
+    print(f"transistor_offset_mv = {transistor['offset_mv']:.4f}")
+    print(f"model_offset_mv = {model['offset_mv']:.4f}")
+    print(f"groups_dnl_lsb = {group_dnl(groups, offset)['dnl_lsb_worst']:.4f}")
+    print(f"same_sample_uv = {same_sample * 1e6:.3f}")
+    print(f"model_equations_uv = {equations * 1e6:.3f}")
+    print(f"transfer_residual_uv = {residual * 1e6:.3f}")
+    print_parameters(parameters, groups)
+    print(f"operating_point_cpu_s = {op_cpu:.1f}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"sweep_cpu_s = {sweep_cpu:.1f}")
+    print(f"model_cpu_s = {model_cpu:.2f}")
+    print(f"sweep_fallbacks = {fallbacks}")
+
+    # write both transfers for plots
+    with (folder / "model_compare.csv").open("w") as handle:
+        handle.write("code,transistor_volts,model_volts,transistor_inl_lsb,model_inl_lsb\n")
+        for code in range(transistor_codes.size):
+            handle.write(f"{code},{columns['vth'][code]:.9e},{model_vth[code]:.9e},"
+                         f"{transistor_inl[code]:.6f},{model_inl[code]:.6f}\n")
+
+    # refuse a comparison of two samples, or a model that is not its own equations
+    if same_sample > SAME_SAMPLE_LIMIT:
+        raise SweepError(f"the block deck and the channel deck differ by {same_sample * 1e6:.1f} uV at code "
+                         f"{linearity.START_CODE}, so they are not the same sample")
+    if equations > EQUATIONS_LIMIT:
+        raise SweepError(f"the compiled model is {equations * 1e6:.1f} uV from its equations")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SweepError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

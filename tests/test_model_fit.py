@@ -1,0 +1,207 @@
+"""Tests for the model's parameter fit and its equations."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thresh import model_fit
+from thresh.linearity import SweepError
+
+ROOT = Path(__file__).resolve().parent.parent
+UNIT = 100e-9
+
+
+def steps(groups, offset=0.0, common=12.75e-6):
+    """Currents into suma and sumb at the group codes for known group currents."""
+    groups = np.asarray(groups, dtype=float)
+    current_a, current_b = [], []
+    for code in model_fit.GROUP_CODES:
+        bits = (code >> np.arange(model_fit.BITS)) & 1
+        current_a.append(common + 0.5 * offset + np.sum((bits - 0.5) * groups))
+        current_b.append(common - 0.5 * offset - np.sum((bits - 0.5) * groups))
+    return np.array(current_a), np.array(current_b)
+
+
+def known_parameters():
+    parameters = {f"igroup{bit}": UNIT * 2 ** bit for bit in range(model_fit.BITS)}
+    parameters.update(ioffset=0.0, rf=11e3, gm=1.1e-3, skew=2e3, curve=3e7, voffset=0.4e-3,
+                      vcm_ratio=0.43, tau_bias=model_fit.TAU_BIAS, tau_loop=model_fit.TAU_LOOP)
+    return parameters
+
+
+def injected(parameters, points=7):
+    current = np.linspace(-27e-6, 27e-6, points)
+    vin = current / parameters["gm"] * (1 + parameters["skew"] * current + parameters["curve"] * current ** 2)
+    # the pair's own input offset lowers vth by as much
+    vin += 0.2e-3
+    vth = parameters["voffset"] + parameters["rf"] * current - vin
+    common = np.full(points, 0.43 * 1.8)
+    return current, vin, vth, common
+
+
+def test_groups_recovered():
+    groups = UNIT * 2.0 ** np.arange(model_fit.BITS) * (1 + 0.01 * np.arange(model_fit.BITS))
+    print("fitting eight known groups with an offset")
+    fitted, offset = model_fit.fit_groups(*steps(groups, offset=3e-9))
+    assert np.allclose(fitted, groups, rtol=1e-9, atol=0)
+    assert offset == pytest.approx(3e-9, abs=1e-15)
+
+
+def test_groups_swapped_sides_fail():
+    print("swapping suma and sumb")
+    current_a, current_b = steps(UNIT * 2.0 ** np.arange(model_fit.BITS))
+    with pytest.raises(SweepError):
+        model_fit.fit_groups(current_b, current_a)
+
+
+def test_group_far_from_weight_fails():
+    print("doubling bit 3")
+    groups = UNIT * 2.0 ** np.arange(model_fit.BITS)
+    groups[3] *= 2
+    with pytest.raises(SweepError):
+        model_fit.fit_groups(*steps(groups))
+
+
+@pytest.mark.parametrize("cut", [0, 5, 8])
+def test_group_steps_missing_fail(cut):
+    print(f"keeping {cut} of 9 group steps")
+    current_a, current_b = steps(UNIT * 2.0 ** np.arange(model_fit.BITS))
+    with pytest.raises(SweepError):
+        model_fit.fit_groups(current_a[:cut], current_b[:cut])
+
+
+def test_group_not_finite_fails():
+    print("a NaN in the group steps")
+    current_a, current_b = steps(UNIT * 2.0 ** np.arange(model_fit.BITS))
+    current_a[4] = np.nan
+    with pytest.raises(SweepError):
+        model_fit.fit_groups(current_a, current_b)
+
+
+def test_transfer_recovered():
+    parameters = known_parameters()
+    print("fitting a known transfer")
+    fitted, residual = model_fit.fit_transfer(*injected(parameters), vdd=1.8)
+    assert fitted["rf"] == pytest.approx(11e3, rel=1e-9)
+    assert fitted["gm"] == pytest.approx(1.1e-3, rel=1e-9)
+    assert fitted["skew"] == pytest.approx(2e3, rel=1e-6)
+    assert fitted["curve"] == pytest.approx(3e7, rel=1e-6)
+    assert fitted["voffset"] == pytest.approx(0.2e-3, abs=1e-12)
+    assert fitted["vcm_ratio"] == pytest.approx(0.43, rel=1e-12)
+    assert residual < 1e-9
+
+
+def test_transfer_sign_of_curvature():
+    parameters = known_parameters()
+    parameters["curve"] = -3e7
+    print("fitting a transfer with the opposite curvature")
+    fitted, _ = model_fit.fit_transfer(*injected(parameters), vdd=1.8)
+    assert fitted["curve"] == pytest.approx(-3e7, rel=1e-6)
+
+
+def test_transfer_one_sided_fails():
+    current, vin, vth, common = injected(known_parameters())
+    print("a sweep on one side of zero")
+    with pytest.raises(SweepError):
+        model_fit.fit_transfer(np.abs(current) + 1e-6, vin, vth, common, vdd=1.8)
+
+
+def test_transfer_short_or_garbled_fails():
+    current, vin, vth, common = injected(known_parameters())
+    print("four points, then a NaN, then unequal columns")
+    with pytest.raises(SweepError):
+        model_fit.fit_transfer(current[:4], vin[:4], vth[:4], common[:4], vdd=1.8)
+    vth[2] = np.nan
+    with pytest.raises(SweepError):
+        model_fit.fit_transfer(current, vin, vth, common, vdd=1.8)
+    with pytest.raises(SweepError):
+        model_fit.fit_transfer(current, vin[:-1], vth, common, vdd=1.8)
+
+
+def test_model_transfer_ideal():
+    parameters = known_parameters()
+    parameters.update(gm=1e12, skew=0.0, curve=0.0, voffset=0.0, rf=1e-3 / UNIT)
+    print("ideal groups and an ideal OTA give R Iu (2k - 255)")
+    vth = model_fit.model_transfer(parameters)
+    assert np.allclose(vth, 1e-3 * (2 * np.arange(256) - 255), atol=1e-12)
+
+
+def test_code_current_bit_order():
+    parameters = known_parameters()
+    parameters["igroup0"] = 2 * UNIT
+    print("bit 0 doubled moves code 1 from code 0 by two units of its own")
+    current = model_fit.code_current(parameters, [0, 1, 2])
+    assert current[1] - current[0] == pytest.approx(4 * UNIT)
+    assert current[2] - current[0] == pytest.approx(4 * UNIT)
+
+
+def test_inl_error_both_orders():
+    ramp = np.arange(256) * 2e-3
+    small = ramp.copy()
+    small[100] += 0.2e-3
+    large = ramp.copy()
+    large[200] += 0.6e-3
+    print("INL difference of a 0.1 LSB and a 0.3 LSB bump, in both orders")
+    assert model_fit.inl_error(small, large)[0] == pytest.approx(0.3, abs=1e-9)
+    assert model_fit.inl_error(large, small)[0] == pytest.approx(0.3, abs=1e-9)
+    assert model_fit.inl_error(large, small)[1] == 200
+
+
+def test_inl_error_truncated_fails():
+    print("a 255-code model sweep")
+    with pytest.raises(SweepError):
+        model_fit.inl_error(np.arange(256) * 2e-3, np.arange(255) * 2e-3)
+
+
+def test_model_card_complete():
+    card = model_fit.model_card("channel_model", known_parameters())
+    print(card)
+    for key in model_fit.PARAMETERS:
+        assert f" {key}=" in card
+    parameters = known_parameters()
+    del parameters["gm"]
+    with pytest.raises(SweepError):
+        model_fit.model_card("channel_model", parameters)
+
+
+def test_verilog_a_matches_equations(tmp_path):
+    """The compiled model, swept over 256 codes in ngspice, gives the Python equations."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is needed to compile and run the model"
+    print("compiling model/thresh_channel.va")
+    subprocess.run(["openvaf", str(ROOT / "model/thresh_channel.va"), "-o", str(tmp_path / "model.osdi")],
+                   check=True, capture_output=True)
+    parameters = known_parameters()
+    parameters.update(igroup3=UNIT * 8.4, ioffset=2e-9)
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("\n".join([
+        "model equations",
+        ".param vdd=1.8",
+        f".include {ROOT}/benches/code_pins.spice",
+        "vsupply vdd 0 {vdd}",
+        "iiref 0 iref 5u",
+        "venable bias_en 0 {vdd}",
+        "vclamp clamp 0 0",
+        "vcode k 0 0",
+        "xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code",
+        "nmodel vdd 0 iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn channel_model",
+        model_fit.model_card("channel_model", parameters),
+        ".control",
+        f"pre_osdi {tmp_path / 'model.osdi'}",
+        "dc vcode 0 255 1",
+        "let vth = v(outp) - v(outn)",
+        "let common = (v(outp) + v(outn)) / 2",
+        "set wr_singlescale",
+        "wrdata sweep.dat vth common",
+        ".endc", ".end", ""]))
+    print("sweeping 256 codes in ngspice")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert "unrecognized parameter" not in result.stdout
+    data = np.loadtxt(tmp_path / "sweep.dat")
+    assert data.shape == (256, 3)
+    assert np.allclose(data[:, 1], model_fit.model_transfer(parameters), rtol=0, atol=1e-9)
+    assert np.allclose(data[:, 2], 0.43 * 1.8, rtol=0, atol=1e-9)

@@ -1,0 +1,120 @@
+"""Verilog-A model parameters from the channel's block runs."""
+
+import numpy as np
+
+from thresh.linearity import CODES, SweepError, check_sweep, endpoint_fit
+
+BITS = 8
+
+# codes of the group steps: code 0, then each bit alone
+GROUP_CODES = np.array([0] + [2 ** bit for bit in range(BITS)])
+
+# A group this far from its binary weight means a step that did not converge, not mismatch.
+WEIGHT_TOLERANCE = 0.25
+
+# defaults of model/thresh_channel.va that no block run sets
+TAU_BIAS = 100e-9
+TAU_LOOP = 70e-9
+
+PARAMETERS = ([f"igroup{bit}" for bit in range(BITS)]
+              + ["ioffset", "rf", "gm", "skew", "curve", "voffset", "vcm_ratio", "tau_bias", "tau_loop"])
+
+
+def fit_groups(current_a, current_b):
+    """Group currents and the unsteered differential current from the held group steps.
+
+    current_a and current_b are the array's currents into suma and sumb at GROUP_CODES.
+    """
+    current_a = np.asarray(current_a, dtype=float)
+    current_b = np.asarray(current_b, dtype=float)
+    if current_a.shape != GROUP_CODES.shape or current_b.shape != GROUP_CODES.shape:
+        raise SweepError(f"group steps hold {current_a.size} and {current_b.size} values, "
+                         f"{GROUP_CODES.size} wanted")
+    if not (np.all(np.isfinite(current_a)) and np.all(np.isfinite(current_b))):
+        raise SweepError("group currents are not finite")
+
+    # each bit moves its group from sumb to suma, twice its current in the difference
+    difference = current_a - current_b
+    groups = 0.5 * (difference[1:] - difference[0])
+    if groups.sum() <= 0:
+        raise SweepError("the groups steer no current into suma")
+    weights = groups / groups.sum() * (2 ** BITS - 1)
+    nominal = 2.0 ** np.arange(BITS)
+    if np.any(np.abs(weights / nominal - 1) > WEIGHT_TOLERANCE):
+        raise SweepError("group currents far from binary weights: "
+                         + " ".join(f"{weight:.3g}" for weight in weights))
+    offset = difference[0] + groups.sum()
+    return groups, offset
+
+
+def fit_transfer(current, vin, vth, common, vdd):
+    """Transimpedance parameters from the injected sweep.
+
+    current is the differential current into the feedback pair (suma side minus sumb side),
+    vin the summing nodes' difference, vth the output difference and common the output mean.
+    Returns the parameters and the largest fit residual of vth in volts.
+    """
+    current, vin, vth, common = (np.asarray(values, dtype=float) for values in (current, vin, vth, common))
+    if not current.size == vin.size == vth.size == common.size:
+        raise SweepError("transfer columns of unequal length")
+    if current.size < 5:
+        raise SweepError(f"transfer sweep holds {current.size} points, at least 5 wanted")
+    if not all(np.all(np.isfinite(values)) for values in (current, vin, vth, common)):
+        raise SweepError("transfer sweep holds a value that is not finite")
+    if current.min() >= 0 or current.max() <= 0:
+        raise SweepError("transfer sweep does not cross zero current")
+
+    # feedback pair: vth + vin is the drop across the mean Rf, plus the pair's mismatch on the common current
+    slope, intercept = np.polyfit(current, vth + vin, 1)
+
+    # input pair: the input that carries the feedback current, to third order
+    cubic, square, linear, constant = np.polyfit(current, vin, 3)
+    if slope <= 0 or linear <= 0:
+        raise SweepError(f"transfer with a non-positive term: rf {slope:.4g}, 1/gm {linear:.4g}")
+    parameters = {
+        "rf": float(slope),
+        "gm": float(1 / linear),
+        "skew": float(square / linear),
+        "curve": float(cubic / linear),
+        "voffset": float(intercept - constant),
+        "vcm_ratio": float(np.mean(common) / vdd),
+    }
+    residual = vth - threshold(parameters, current)
+    return parameters, float(np.max(np.abs(residual)))
+
+
+def threshold(parameters, current):
+    """Model threshold vth for a differential array current, as the Verilog-A model has it."""
+    current = np.asarray(current, dtype=float)
+    vin = current / parameters["gm"] * (1 + parameters["skew"] * current + parameters["curve"] * current ** 2)
+    return parameters["voffset"] + parameters["rf"] * current - vin
+
+
+def code_current(parameters, codes=None):
+    """Differential array current of every code, sum of (2 b - 1) igroup plus ioffset."""
+    codes = np.arange(CODES) if codes is None else np.asarray(codes)
+    bits = (codes[:, None] >> np.arange(BITS)) & 1
+    groups = np.array([parameters[f"igroup{bit}"] for bit in range(BITS)])
+    return parameters["ioffset"] + (2 * bits - 1) @ groups
+
+
+def model_transfer(parameters, codes=None):
+    return threshold(parameters, code_current(parameters, codes))
+
+
+def model_card(name, parameters):
+    """A .model line for ngspice with every parameter of the Verilog-A model."""
+    missing = [key for key in PARAMETERS if key not in parameters]
+    if missing:
+        raise SweepError(f"model parameters missing: {' '.join(missing)}")
+    values = " ".join(f"{key}={parameters[key]:.12g}" for key in PARAMETERS)
+    return f".model {name} thresh_channel {values}"
+
+
+def inl_error(reference, model):
+    """Largest INL difference in LSB of two 256-code transfers, each with its own endpoint fit, and its code."""
+    codes = np.arange(CODES)
+    _, reference = check_sweep(codes, reference)
+    _, model = check_sweep(codes, model)
+    difference = np.abs(endpoint_fit(model)[1] - endpoint_fit(reference)[1])
+    return float(difference.max()), int(np.argmax(difference))
