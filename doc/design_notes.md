@@ -293,3 +293,20 @@ reference diodes among its four loop copies, which coupled the differential prob
 common-mode copies and gave up to 7 degrees between codes 0 and 255. Each copy now has its own
 diodes, and the common-mode margin at ff_hot rose from 54.2 to 57.6 degrees with every DC figure
 unchanged (ota_tb, ff_hot, schematic, thresh_cmfb of commit a989a78).
+
+## Sequencer
+
+thresh_seq has 12 flip-flops (two for the sleep synchroniser, seven for the count, three for
+bias_en, clamp and ready) and one latch, the clock gate's, which the flow maps to dlxtn_1.
+Sleep drops ready at once, through an AND with the raw sleep input, and clamp and bias_en follow
+on the third clock edge. Reset has no synchroniser of its own: it leaves the synchroniser at
+asleep, where every gated flop's next value is its reset value and the gated clock is stopped,
+so the flow declares rst_n and sleep false paths.
+
+Failures met in its flow (`make flow`, flow/run_flow.py):
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Magic found 10 licon.8a errors in the final GDS | the resizer placed clkdlybuf4s15_1 as port buffers, a cell that breaks licon.8a in its own layout; Magic on every cell of the platform GDS alone found the same in clkdlybuf4s18_1, buf_16 and a2111oi_0 | the four cells are in DONT_USE_CELLS |
+| 26.8 uA of clock current on vccd asleep (tt_025C_1v80, 50 MHz) | the stock clock tree put nine clkbuf_8 and a dummy load on the always-running branch to match the gate's delay, for three sinks | a short buffer list, no insertion delay, no dummy load and one sink cluster: 7.26 uA; hold repair covers the skew |
+| Icarus's `$isunknown` returned 1 for known outputs | a fault of Icarus 13 on both wires and logic | the reset test counts x and z bits with `$countbits` |
