@@ -310,3 +310,56 @@ Failures met in its flow (`make flow`, flow/run_flow.py):
 | Magic found 10 licon.8a errors in the final GDS | the resizer placed clkdlybuf4s15_1 as port buffers, a cell that breaks licon.8a in its own layout; Magic on every cell of the platform GDS alone found the same in clkdlybuf4s18_1, buf_16 and a2111oi_0 | the four cells are in DONT_USE_CELLS |
 | 26.8 uA of clock current on vccd asleep (tt_025C_1v80, 50 MHz) | the stock clock tree put nine clkbuf_8 and a dummy load on the always-running branch to match the gate's delay, for three sinks | a short buffer list, no insertion delay, no dummy load and one sink cluster: 7.26 uA; hold repair covers the skew |
 | Icarus's `$isunknown` returned 1 for known outputs | a fault of Icarus 13 on both wires and logic | the reset test counts x and z bits with `$countbits` |
+
+## Wake with the sequencer acting
+
+The wake bench now runs thresh_seq in Verilator through d_cosim on a 50 MHz clock with 300 ps
+edges through 1 kOhm, and kit sky130_fd_sc_hd__buf_2 cells on vccd drive bias_en, clamp and ready.
+Sleep falls 2 ns after a rising edge, the phase at which ready comes latest. bias_en rises
+58.5 ns after sleep falls, the clamp is released at 798.4 ns and ready rises at 1798.4 ns, at clock
+edges 3, 40 and 90 (wake, tt, nominal, extracted array).
+
+| Corner | settle (us) | ready (us) | slack (us) | ready cycles |
+|---|---|---|---|---|
+| tt | 1.1622 | 1.7984 | 0.6361 | 90 |
+| ss_cold | 1.1264 | 1.7984 | 0.6720 | 90 |
+| ss_cold at 105 C | 1.0324 | 1.7984 | 0.7660 | 90 |
+| ff_hot | 1.2621 | 1.7984 | 0.5363 | 90 |
+
+These are `signoff sim` runs of the wake bench at each corner, nominal, extracted array. The
+slowest settling is at ff_hot, where leakage at 105 C slows vbp's tail, so N_READY stays at 88
+(ready at edge 90): 26 cycles (0.54 us) after the slowest settle, and 10 cycles inside both the
+100-cycle and the 2 us limits. This margin was not checked over mismatch samples.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| A wake run took about 4 times the CPU of the bench with stand-in pulses | ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is present, and the clock edges add breakpoints | the deck sets xtrtol=7: 229 s against 305 s at tt, settle_us moved by 0.1 ns |
+| clamp read low for the first 10 ns | the two-state logic sees no falling edge of a reset held from time zero, so the reset acts at the first clock edge | harmless, because the bias is off then; the deck says so |
+
+### Stretch row wake_fast (at most 1.0 us)
+
+Attempts, in scratch copies of the sequencer build and of thresh_bias (settle_us, wake bench,
+nominal, extracted array; a dash was not run):
+
+| Attempt | tt | ss_cold | ss_cold 105 C | ff_hot |
+|---|---|---|---|---|
+| design as committed, N_CLAMP 38 | 1.1622 | 1.1264 | 1.0324 | 1.2621 |
+| 1. clamp released earlier, N_CLAMP 24 | 1.1522 | 1.0477 | - | 1.2777 |
+| 2. vbp boost x2 while clamped, NMOS drain switch, N_CLAMP 38 | 1.2242 | 1.1564 | - | 1.3090 |
+| 2a. the same with a PMOS drain switch | - | - | - | 1.1477 |
+| 3. boost x2 (PMOS switch) and N_CLAMP 30 | 1.0143 | 0.9578 | 1.0404 | 0.9041 |
+| 3a. the same, N_CLAMP 29 | 0.9742 | 0.9204 | - | 1.0990 |
+| 3b. the same, N_CLAMP 28 | 0.9262 | 0.8844 | - | 1.1177 |
+| 3c. the same, N_CLAMP 27 | 0.8522 | 0.8524 | 0.9086 | 1.1301 |
+| 3d. boost x3, N_CLAMP 27 | - | - | - | 1.0761 |
+
+The boost is a second vbp diode (W 21) on a PMOS drain switch with 24 more 5 uA sinks, gated by
+clamp, so vbp settles to the same level twice as fast. After the clamp lets go, the loop needs
+0.35 to 0.4 us to come within 1 mV, and the output follows vbp's tail at about 3.6 mV of output
+per mV of vbp with a time constant near 0.15 us. An earlier release at ff_hot meets vbp still
+moving, and switching the boost off kicks vbp by 3 to 4 mV, so no setting met 1.0 us at every
+corner: the best, attempt 3, is 1.014 us at tt and lies just inside 1 mV at ff_hot. Attempt 2's
+NMOS drain switch had little overdrive at vbp near 1.2 V, so vbp sat 13 to 16 mV low during the
+boost. The idle boost devices also moved the final threshold at ff_hot by -0.21 mV (x2) and
+-0.41 mV (x3) through leakage at 105 C. None went into the design, which keeps the row unmet at
+1.262 us (ff_hot). A faster vbp and vbpc line, or a gentler release of the loop, is the next lever.
