@@ -11,11 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import linearity  # noqa: E402
 import linearity_post  # noqa: E402
-from thresh import model_fit  # noqa: E402
+from thresh import model_fit, model_run  # noqa: E402
 from thresh.linearity import CODES, SweepError, endpoint_fit, figures  # noqa: E402
-
-OSDI = Path("build/model/thresh_channel.osdi")
-SOURCE = Path("model/thresh_channel.va")
 
 # injected current out of sumb into suma; the differential current is twice it, and the
 # seven points reach past the array's 25.5 uA at both ends
@@ -64,6 +61,19 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_transfer.dat v(vdd) v(suma) v(sumb) v(outp) v(outn) i(vprobea) i(vprobeb)
 """
+
+
+def read_operating_point(path):
+    """Nodesets from an operating point that linearity.operating_point wrote."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()] \
+        if Path(path).is_file() else []
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise SweepError(f"{path}: unreadable operating point")
+    values = dict(zip(rows[0], rows[1]))
+    try:
+        return [f".nodeset v({node})={float(values[f'v({node})']):.9e}" for node in linearity.LOOP_NODES]
+    except (KeyError, ValueError):
+        raise SweepError(f"{path}: operating point lacks a loop node") from None
 
 
 def check_log(deck, text):
@@ -130,46 +140,11 @@ def read_transfer(folder):
 
 
 def model_sweep(folder, parameters):
-    """256-code sweep of the Verilog-A model in the linearity bench's own circuit."""
-    root = Path.cwd()
-    osdi = root / OSDI
-    if not osdi.is_file() or osdi.stat().st_mtime < (root / SOURCE).stat().st_mtime:
-        raise SweepError(f"{OSDI} is missing or older than {SOURCE}: run make model")
-
-    # the model stands in for the transistor subcircuit under the same name
-    (folder / "model_channel.spice").write_text("\n".join([
-        "* thresh_channel as the Verilog-A model with this run's parameters",
-        ".subckt thresh_channel vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7",
-        "+ outp outn",
-        "nmodel vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn channel_model",
-        model_fit.model_card("channel_model", parameters),
-        ".ends thresh_channel", ""]))
     vdd = os.environ.get("SIGNOFF_VDD")
     temp = os.environ.get("SIGNOFF_TEMP")
     if vdd is None or temp is None:
         raise SweepError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
-    lines = ["model: 256-code sweep of the Verilog-A model",
-             f".param vdd={float(vdd)}",
-             f".temp {float(temp)}",
-             f".include {folder.resolve()}/model_channel.spice",
-             f".include {root}/benches/code_pins.spice",
-             f".include {root}/benches/linearity_circuit.spice",
-             linearity.OPTIONS,
-             ".control",
-             f"pre_osdi {osdi}",
-             "save v(outp) v(outn)",
-             "dc vcode 0 255 1",
-             "let vth = v(outp) - v(outn)",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "wrdata model_sweep.dat vth",
-             ".endc", ".end"]
-    deck = folder / "model_sweep.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    text, cpu = linearity.simulate(deck)
-    check_log(deck, text)
-    columns = linearity_post.read_columns(folder / "model_sweep.dat")
-    return np.rint(columns["v-sweep"]).astype(int), columns["vth"], cpu
+    return model_run.model_sweep(folder, parameters, float(vdd), float(temp))
 
 
 def group_dnl(groups, offset):

@@ -14,8 +14,15 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # operating point at code 128, then each bit alone with the summing nodes held there
-    print(f"model_groups: channel operating point at code {linearity.START_CODE}", flush=True)
-    nodesets, op_cpu = linearity.operating_point(folder)
+    # A yield study sets MODEL_OPERATING_POINT to the nominal run's operating point, which holds
+    # the summing nodes within millivolts of each sample's own and saves the first pass.
+    nominal = os.environ.get("MODEL_OPERATING_POINT")
+    if nominal:
+        print(f"model_groups: operating point from {nominal}", flush=True)
+        nodesets, op_cpu = model.read_operating_point(nominal), 0.0
+    else:
+        print(f"model_groups: channel operating point at code {linearity.START_CODE}", flush=True)
+        nodesets, op_cpu = linearity.operating_point(folder)
     print("model_groups: group steps", flush=True)
     cpu = model.block_deck(folder, nodesets, transfer=False)
     groups, offset = model.read_groups(folder)

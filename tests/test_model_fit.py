@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thresh import model_fit
+from thresh import model_fit, model_run
 from thresh.linearity import SweepError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -176,32 +176,17 @@ def test_verilog_a_matches_equations(tmp_path):
                    check=True, capture_output=True)
     parameters = known_parameters()
     parameters.update(igroup3=UNIT * 8.4, ioffset=2e-9)
-    deck = tmp_path / "sweep.sp"
-    deck.write_text("\n".join([
-        "model equations",
-        ".param vdd=1.8",
-        f".include {ROOT}/benches/code_pins.spice",
-        "vsupply vdd 0 {vdd}",
-        "iiref 0 iref 5u",
-        "venable bias_en 0 {vdd}",
-        "vclamp clamp 0 0",
-        "vcode k 0 0",
-        "xcode k code0 code1 code2 code3 code4 code5 code6 code7 bench_code",
-        "nmodel vdd 0 iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7 outp outn channel_model",
-        model_fit.model_card("channel_model", parameters),
-        ".control",
-        f"pre_osdi {tmp_path / 'model.osdi'}",
-        "dc vcode 0 255 1",
-        "let vth = v(outp) - v(outn)",
-        "let common = (v(outp) + v(outn)) / 2",
-        "set wr_singlescale",
-        "wrdata sweep.dat vth common",
-        ".endc", ".end", ""]))
     print("sweeping 256 codes in ngspice")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    assert "unrecognized parameter" not in result.stdout
-    data = np.loadtxt(tmp_path / "sweep.dat")
-    assert data.shape == (256, 3)
-    assert np.allclose(data[:, 1], model_fit.model_transfer(parameters), rtol=0, atol=1e-9)
-    assert np.allclose(data[:, 2], 0.43 * 1.8, rtol=0, atol=1e-9)
+    codes, vth, _ = model_run.model_sweep(tmp_path, parameters, 1.8, 27, osdi=tmp_path / "model.osdi")
+    assert np.array_equal(codes, np.arange(256))
+    assert np.allclose(vth, model_fit.model_transfer(parameters), rtol=0, atol=1e-9)
+    assert "unrecognized parameter" not in (tmp_path / "model_sweep.log").read_text()
+
+
+def test_model_sweep_garbled_fails(tmp_path):
+    print("a model sweep with a word in place of a number")
+    (tmp_path / "sweep.dat").write_text(" v-sweep vth\n 0 1.0\n 1 x\n")
+    with pytest.raises(SweepError):
+        model_run.read_sweep(tmp_path / "sweep.dat")
+    with pytest.raises(SweepError):
+        model_run.read_sweep(tmp_path / "missing.dat")
