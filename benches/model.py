@@ -81,6 +81,11 @@ def check_log(deck, text):
     if errors:
         raise SweepError(f"{deck.name}: {errors[:3]}")
 
+    # A point that only the transient operating point settles can be off by LSBs (array bench,
+    # extracted array), while gmin stepping lands on the same solution.
+    if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
+        raise SweepError(f"{deck.name}: a point reached only the transient operating point")
+
 
 def block_deck(folder, nodesets, transfer=True):
     """Write and run the block deck from the channel's operating point: the injected transfer, if

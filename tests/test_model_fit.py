@@ -57,12 +57,12 @@ def test_groups_swapped_sides_fail():
         model_fit.fit_groups(current_b, current_a)
 
 
-def test_group_far_from_weight_fails():
-    print("doubling bit 3")
+def test_group_wiring_fault_kept():
+    print("one unit of bit 3 on bit 2's lines: five and seven units, fitted as they are")
     groups = UNIT * 2.0 ** np.arange(model_fit.BITS)
-    groups[3] *= 2
-    with pytest.raises(SweepError):
-        model_fit.fit_groups(*steps(groups))
+    groups[2], groups[3] = 5 * UNIT, 7 * UNIT
+    fitted, _ = model_fit.fit_groups(*steps(groups))
+    assert fitted[2] == pytest.approx(5 * UNIT) and fitted[3] == pytest.approx(7 * UNIT)
 
 
 @pytest.mark.parametrize("cut", [0, 5, 8])

@@ -9,9 +9,6 @@ BITS = 8
 # codes of the group steps: code 0, then each bit alone
 GROUP_CODES = np.array([0] + [2 ** bit for bit in range(BITS)])
 
-# A group this far from its binary weight means a step that did not converge, not mismatch.
-WEIGHT_TOLERANCE = 0.25
-
 # defaults of model/thresh_channel.va that no block run sets
 TAU_BIAS = 100e-9
 TAU_LOOP = 70e-9
@@ -34,15 +31,12 @@ def fit_groups(current_a, current_b):
         raise SweepError("group currents are not finite")
 
     # each bit moves its group from sumb to suma, twice its current in the difference
+    # Groups far from their binary weights are kept, because a wiring fault gives exactly that and
+    # the DNL must show it; a step that did not converge is refused from the log instead.
     difference = current_a - current_b
     groups = 0.5 * (difference[1:] - difference[0])
     if groups.sum() <= 0:
         raise SweepError("the groups steer no current into suma")
-    weights = groups / groups.sum() * (2 ** BITS - 1)
-    nominal = 2.0 ** np.arange(BITS)
-    if np.any(np.abs(weights / nominal - 1) > WEIGHT_TOLERANCE):
-        raise SweepError("group currents far from binary weights: "
-                         + " ".join(f"{weight:.3g}" for weight in weights))
     offset = difference[0] + groups.sum()
     return groups, offset
 
