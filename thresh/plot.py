@@ -116,16 +116,20 @@ def wake(run, target, title):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for corner in CORNERS:
         table = read_table(Path(run) / "wake" / corner / "wake_wave.dat")
-        axes[0].plot(1e6 * table["time"], 1e3 * table["vth"], lw=0.8, label=corner)
+        # time from sleep falling
+        falling = np.nonzero(table["v(sleep)"] < 0.5 * table["v(sleep)"].max())[0]
+        if falling.size == 0:
+            raise linearity.SweepError(f"{corner}: sleep never falls")
+        time = 1e6 * (table["time"] - table["time"][falling[0]])
+        axes[0].plot(time, 1e3 * table["vth"], lw=0.8, label=corner)
         if corner == "tt":
             for name in ("v(sleep)", "v(bias_en)", "v(clamp)", "v(ready)"):
-                if name in table:
-                    axes[1].plot(1e6 * table["time"], table[name], lw=0.8, label=name[2:-1])
+                axes[1].plot(time, table[name], lw=0.8, label=name[2:-1])
     axes[0].set_ylabel("threshold (mV)")
     axes[0].set_title(title)
     axes[0].legend(fontsize=7)
-    axes[1].set_ylabel("tt (V)")
-    axes[1].set_xlabel("time (us)")
+    axes[1].set_ylabel("sequencer pins, tt (V)")
+    axes[1].set_xlabel("time from sleep falling (us)")
     axes[1].legend(fontsize=7)
     for axis in axes:
         axis.grid(alpha=0.3)
