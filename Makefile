@@ -85,7 +85,7 @@ signoff:
 # README results table from the last whole signoff run
 RUN ?= signoff run of both configurations
 readme: venv
-	$(PYTHON) -m thresh.results "$(RUN)" signoff/bei_thresh.toml=build/signoff/bei_thresh/spec/table.md signoff/thresh_array.toml=build/signoff/thresh_array/spec/table.md
+	$(PYTHON) -m thresh.results "$(RUN)" signoff/bei_thresh.toml=build/signoff/bei_thresh/spec/table.md signoff/thresh_array.toml=build/signoff/thresh_array/spec/table.md --target README.md --target doc/datasheet.md
 
 # datasheet plots from the run folders of the last whole signoff run
 RUN_DIR ?= build/signoff/bei_thresh/spec
