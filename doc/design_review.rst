@@ -24,8 +24,9 @@ by simulation.
      - The sequencer moves to its own always-on supply vccd, at most 12 flops, counter
        clock-gated in sleep. The supply rows measure vdd alone on transistors. Its leakage and
        clock current will come from the Liberty views through the flow and be published.
-     - supply bench on vdd (idd_sleep at ff_hot). The sequencer and its flow are not built yet
-       and are listed as open.
+     - supply bench on vdd (idd_sleep at ff_hot); the sequencer's flow (seq_flow) prints its
+       leakage at ff_100C_1v95 and its clock current at 50 MHz, awake and asleep, which the
+       datasheet publishes beside the vdd rows.
    * - R2
      - serious
      - At ss_cold and codes 0 and 255 the pair splits 72.75 and 47.25 uA, so an 85 uA folding
@@ -102,8 +103,9 @@ by simulation.
        within 1 mV, and no row ran ss at 105 C.
      - Checked by simulation: at ss, 1.62 V, 105 C with high R and C the output settles to
        within 1 mV at 1.06 us, faster than the 1.13 us at ss_cold, so ready at 1.86 us keeps
-       0.80 us of slack (wake bench, stand-in timing pulses, .ci/run of 2026-12-22). The ready count itself belongs to the sequencer,
-       which is not built yet; its description carries the rule that N_ready is set from the
-       slowest wake run, this one included.
+       0.80 us of slack (wake bench, stand-in timing pulses, .ci/run of 2026-12-22). With the
+       sequencer acting, the slowest wake run is ff_hot at 1.262 us, and ss at 1.62 V and 105 C
+       settles at 1.032 us (wake bench, signoff sim of each corner, nominal), so N_ready keeps
+       ready at clock edge 90 (1.798 us), 0.54 us after the slowest settle.
      - The project's rows wake_slow_hot and wake_ready_settled_hot on the wake bench at ss_cold
        with the temperature at 105 C.
