@@ -2,8 +2,8 @@
 module thresh_seq #(
     // clamp released at edge 2 + N_CLAMP after sleep falls (cycle 40, about 0.8 us)
     parameter int N_CLAMP = 38,
-    // ready raised at edge 2 + N_READY after sleep falls (cycle 90, 1.8 us): the slowest
-    // wake run settles within 1.3 us of sleep falling (doc/design_notes.md, Sequencer)
+    // ready raised at edge 2 + N_READY after sleep falls (cycle 90, 1.8 us), 0.54 us after the
+    // slowest wake run settles (ff_hot, doc/design_notes.md, Wake with the sequencer acting)
     parameter int N_READY = 88
 ) (
     input  logic clk,      // 50 MHz, free-running
