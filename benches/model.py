@@ -32,6 +32,29 @@ MORE_ERRORS = re.compile(r"unrecognized parameter|model issue|no such command|un
                          r"couldn't be loaded|undefined parameter|is not a valid|unknown (?:subckt|model|device)",
                          re.IGNORECASE)
 
+# small-signal sweeps, one decade below the slowest bias pole to above the fastest loop pole
+AC_SWEEP = "ac dec 20 1k 100meg"
+
+SETTLING = f"""
+* small-signal settling at code 128: the injected differential current to vth, then a current
+* into the bias line to vbp
+rusage time
+save v(outp) v(outn) v(xdut.xcore.vbp)
+alter iinject acmag = 1
+{AC_SWEEP}
+let loop = mag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata model_loop_ac.dat loop
+alter iinject acmag = 0
+alter ibias acmag = 1
+{AC_SWEEP}
+let line = mag(v(xdut.xcore.vbp))
+wrdata model_bias_ac.dat line
+alter ibias acmag = 0
+rusage time
+"""
+
 HOLD = """
 * hold the summing nodes and outputs where the channel's operating point put them, then step
 * each bit alone
@@ -88,8 +111,9 @@ def check_log(deck, text):
 
 
 def block_deck(folder, nodesets, transfer=True):
-    """Write and run the block deck from the channel's operating point: the injected transfer, if
-    asked for, then the group steps with the summing nodes and outputs held."""
+    """Write and run the block deck from the channel's operating point: the injected transfer and
+    the small-signal settling, if asked for, then the group steps with the summing nodes and
+    outputs held. Returns the deck's CPU seconds."""
     root = Path.cwd()
     held = {}
     for line in nodesets:
@@ -104,7 +128,7 @@ def block_deck(folder, nodesets, transfer=True):
 
     # the block deck's summing nodes are pins of its channel copy, so they sit at the top level
     nodesets = [line.replace("v(xdut.suma)", "v(suma)").replace("v(xdut.sumb)", "v(sumb)") for line in nodesets]
-    start = TRANSFER if transfer else ""
+    start = TRANSFER + SETTLING if transfer else ""
     lines = ["model: block runs of the channel",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -120,6 +144,24 @@ def block_deck(folder, nodesets, transfer=True):
     text, cpu = linearity.simulate(deck)
     check_log(deck, text)
     return cpu
+
+
+def settling_seconds(folder):
+    """Analysis seconds between the two rusage lines around the settling runs."""
+    text = (folder / "model_blocks.log").read_text()
+    times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text)]
+    if len(times) != 2:
+        raise SweepError(f"the block deck printed {len(times)} analysis times, 2 wanted")
+    return times[1] - times[0]
+
+
+def read_settling(folder):
+    """tau_loop and tau_bias from the two small-signal sweeps, with the loop's peak in dB."""
+    loop = linearity_post.read_columns(folder / "model_loop_ac.dat")
+    line = linearity_post.read_columns(folder / "model_bias_ac.dat")
+    tau_loop, peak = model_fit.pole_time_constant(loop["frequency"], loop["loop"])
+    tau_bias, _ = model_fit.pole_time_constant(line["frequency"], line["line"])
+    return tau_loop, tau_bias, peak
 
 
 def read_groups(folder):
@@ -144,12 +186,20 @@ def read_transfer(folder):
     return parameters, residual, float(vth[INJECT_ZERO])
 
 
-def model_sweep(folder, parameters):
+def supply_and_temperature():
     vdd = os.environ.get("SIGNOFF_VDD")
     temp = os.environ.get("SIGNOFF_TEMP")
     if vdd is None or temp is None:
         raise SweepError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
-    return model_run.model_sweep(folder, parameters, float(vdd), float(temp))
+    return float(vdd), float(temp)
+
+
+def model_sweep(folder, parameters):
+    return model_run.model_sweep(folder, parameters, *supply_and_temperature())
+
+
+def model_wake(folder, parameters):
+    return model_run.model_wake(folder, parameters, *supply_and_temperature())
 
 
 def group_dnl(groups, offset):
@@ -173,6 +223,8 @@ def print_parameters(parameters, groups):
     print(f"curve_per_ua2 = {parameters['curve'] * 1e-12:.3e}")
     print(f"voffset_mv = {parameters['voffset'] * 1e3:.4f}")
     print(f"vcm_ratio = {parameters['vcm_ratio']:.5f}")
+    print(f"tau_loop_ns = {parameters['tau_loop'] * 1e9:.3f}")
+    print(f"tau_bias_ns = {parameters['tau_bias'] * 1e9:.3f}")
 
 
 def main():
@@ -182,13 +234,16 @@ def main():
     print(f"model: channel operating point at code {linearity.START_CODE}", flush=True)
     nodesets, op_cpu = linearity.operating_point(folder)
 
-    # block runs: injected transfer, then the group currents with the summing nodes held
-    print("model: block runs, transimpedance transfer and group currents", flush=True)
+    # block runs: injected transfer, small-signal settling, then the group currents with the
+    # summing nodes held
+    print("model: block runs, transimpedance transfer, settling and group currents", flush=True)
     blocks_cpu = block_deck(folder, nodesets)
+    settling_cpu = settling_seconds(folder)
     groups, offset = read_groups(folder)
     parameters, residual, block_vth = read_transfer(folder)
+    tau_loop, tau_bias, loop_peak = read_settling(folder)
     parameters.update({f"igroup{bit}": float(group) for bit, group in enumerate(groups)})
-    parameters.update(ioffset=float(offset), tau_bias=model_fit.TAU_BIAS, tau_loop=model_fit.TAU_LOOP)
+    parameters.update(ioffset=float(offset), tau_bias=tau_bias, tau_loop=tau_loop)
 
     # transistors
     print("model: transistor sweep, 256 codes", flush=True)
@@ -201,6 +256,8 @@ def main():
     # model
     print("model: Verilog-A sweep, 256 codes", flush=True)
     model_codes, model_vth, model_cpu = model_sweep(folder, parameters)
+    print("model: Verilog-A wake at code 255", flush=True)
+    model_settle, wake_cpu = model_wake(folder, parameters)
     model = figures(model_codes, model_vth)
     _, model_inl, model_dnl = endpoint_fit(model_vth)
     equations = np.max(np.abs(model_vth - model_fit.model_transfer(parameters, model_codes)))
@@ -225,10 +282,14 @@ def main():
     print(f"model_equations_uv = {equations * 1e6:.3f}")
     print(f"transfer_residual_uv = {residual * 1e6:.3f}")
     print_parameters(parameters, groups)
+    print(f"loop_peak_db = {loop_peak:.3f}")
+    print(f"model_settle_us = {model_settle * 1e6:.4f}")
     print(f"operating_point_cpu_s = {op_cpu:.1f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"settling_cpu_s = {settling_cpu:.2f}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.2f}")
+    print(f"model_wake_cpu_s = {wake_cpu:.2f}")
     print(f"sweep_fallbacks = {fallbacks}")
 
     # write both transfers for plots

@@ -39,7 +39,12 @@ rlinka link_a feedback_a 1m
 rlinkb link_b feedback_b 1m
 
 * differential current injected out of sumb into suma
-iinject sumb suma 0
+iinject sumb suma dc 0 ac 0
+
+* small-signal current into the array's gate line
+* ngspice names a subcircuit's inner nodes by their instance path, so this top-level source lands
+* on the channel's own vbp without a pin added to thresh_core.
+ibias 0 xdut.xcore.vbp dc 0 ac 0
 
 * holding sources for the summing nodes and outputs, cut off by 1 TOhm until the group steps
 vholda hold_a 0 0.9

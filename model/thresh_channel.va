@@ -35,10 +35,13 @@ module thresh_channel(vdd, vss, iref, bias_en, clamp, code0, code1, code2, code3
     parameter real vcm_ratio = 0.4274 from (0:1);
 
     // wake: bias settling after bias_en, then the loop's settling after the clamp lets go
-    // Both come from the wake bench at tt (code 255 within 1 mV 0.39 us after the clamp let go),
-    // and no block run sets them per corner.
-    parameter real tau_bias = 100e-9 from (0:inf);
-    parameter real tau_loop = 70e-9 from (0:inf);
+    // tau_bias is the pole of vbp against a current injected into it, and tau_loop that of vth
+    // against the injected differential current, each 1 / (2 pi f3dB) at code 128 (model bench,
+    // tt, nominal, extracted array). The model wakes 0.28 us sooner than the transistors (wake,
+    // tt, extracted array), because it leaves out the overshoot after the clamp lets go and
+    // weighs the bias tail by its share of the vbp swing, not by the units' gm/ID.
+    parameter real tau_bias = 96.04e-9 from (0:inf);
+    parameter real tau_loop = 15.35e-9 from (0:inf);
 
     // pins
     parameter real rref = 120e3 from (0:inf);

@@ -121,6 +121,52 @@ def test_transfer_short_or_garbled_fails():
         model_fit.fit_transfer(current, vin[:-1], vth, common, vdd=1.8)
 
 
+def one_pole(frequency, tau, level=2e4):
+    return level / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)
+
+
+def test_pole_time_constant_one_pole():
+    frequency = np.logspace(3, 8, 101)
+    print("a 15 ns pole and a 100 ns pole sampled at 20 points a decade")
+    for tau in (15e-9, 100e-9):
+        fitted, peak = model_fit.pole_time_constant(frequency, one_pole(frequency, tau))
+        assert fitted == pytest.approx(tau, rel=2e-3)
+        assert peak == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pole_time_constant_two_poles():
+    frequency = np.logspace(3, 8, 101)
+    print("two equal 10 ns poles fall 3 dB at 0.644 of the single pole's frequency")
+    magnitude = one_pole(frequency, 10e-9) * one_pole(frequency, 10e-9, level=1.0)
+    fitted, _ = model_fit.pole_time_constant(frequency, magnitude)
+    assert fitted == pytest.approx(10e-9 / np.sqrt(np.sqrt(2) - 1), rel=2e-3)
+
+
+def test_pole_time_constant_peak():
+    frequency = np.logspace(3, 9, 1201)
+    print("a second-order response with Q 2 peaks by 6.3 dB")
+    corner = 2 * np.pi * 10e6
+    s = 2j * np.pi * frequency
+    magnitude = np.abs(corner ** 2 / (s ** 2 + s * corner / 2 + corner ** 2))
+    _, peak = model_fit.pole_time_constant(frequency, magnitude)
+    assert peak == pytest.approx(20 * np.log10(2 / np.sqrt(1 - 1 / 16)), abs=0.05)
+
+
+def test_pole_time_constant_out_of_range_fails():
+    frequency = np.logspace(3, 8, 101)
+    print("a pole above the sweep, one at its first decade, a NaN and falling frequencies")
+    with pytest.raises(SweepError):
+        model_fit.pole_time_constant(frequency, one_pole(frequency, 0.1e-9))
+    with pytest.raises(SweepError):
+        model_fit.pole_time_constant(frequency, one_pole(frequency, 100e-6))
+    magnitude = one_pole(frequency, 15e-9)
+    magnitude[50] = np.nan
+    with pytest.raises(SweepError):
+        model_fit.pole_time_constant(frequency, magnitude)
+    with pytest.raises(SweepError):
+        model_fit.pole_time_constant(frequency[::-1], one_pole(frequency, 15e-9))
+
+
 def test_model_transfer_ideal():
     parameters = known_parameters()
     parameters.update(gm=1e12, skew=0.0, curve=0.0, voffset=0.0, rf=1e-3 / UNIT)
@@ -181,6 +227,31 @@ def test_verilog_a_matches_equations(tmp_path):
     assert np.array_equal(codes, np.arange(256))
     assert np.allclose(vth, model_fit.model_transfer(parameters), rtol=0, atol=1e-9)
     assert "unrecognized parameter" not in (tmp_path / "model_sweep.log").read_text()
+
+
+def test_settle_time_exponential():
+    time = np.arange(0, 5e-6, 1e-9)
+    print("0.5 V reached with 20 ns from 800 ns settles to 1 mV 124 ns later")
+    vth = 0.5 * (1 - np.exp(-np.clip(time - 800e-9, 0, None) / 20e-9))
+    assert model_run.settle_time(time, vth) == pytest.approx(800e-9 + 20e-9 * np.log(500), abs=1.5e-9)
+    with pytest.raises(SweepError):
+        model_run.settle_time(time, np.zeros_like(time))
+
+
+def test_model_wake_follows_tau_loop(tmp_path):
+    """With a fast bias the compiled model's wake settles tau_loop ln(vth / 1 mV) after the release."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is needed to compile and run the model"
+    print("compiling model/thresh_channel.va")
+    subprocess.run(["openvaf", str(ROOT / "model/thresh_channel.va"), "-o", str(tmp_path / "model.osdi")],
+                   check=True, capture_output=True)
+    parameters = known_parameters()
+    parameters.update(tau_bias=1e-9, tau_loop=20e-9)
+    final = float(model_fit.model_transfer(parameters, [255])[0])
+    print(f"waking to code 255, {final * 1e3:.1f} mV")
+    settle, _ = model_run.model_wake(tmp_path, parameters, 1.8, 27, osdi=tmp_path / "model.osdi")
+    expected = model_run.WAKE_RELEASE + 20e-9 * np.log(abs(final) / model_run.WAKE_TOLERANCE)
+    assert settle == pytest.approx(expected, abs=3e-9)
 
 
 def test_model_sweep_garbled_fails(tmp_path):

@@ -9,9 +9,13 @@ BITS = 8
 # codes of the group steps: code 0, then each bit alone
 GROUP_CODES = np.array([0] + [2 ** bit for bit in range(BITS)])
 
-# defaults of model/thresh_channel.va that no block run sets
-TAU_BIAS = 100e-9
-TAU_LOOP = 70e-9
+# defaults of model/thresh_channel.va, the model bench's fit at tt
+TAU_BIAS = 96.04e-9
+TAU_LOOP = 15.35e-9
+
+# The -3 dB point must lie a decade above the sweep's first frequency, so that the first point
+# stands for the low-frequency level.
+POLE_MARGIN = 10
 
 PARAMETERS = ([f"igroup{bit}" for bit in range(BITS)]
               + ["ioffset", "rf", "gm", "skew", "curve", "voffset", "vcm_ratio", "tau_bias", "tau_loop"])
@@ -75,6 +79,38 @@ def fit_transfer(current, vin, vth, common, vdd):
     }
     residual = vth - threshold(parameters, current)
     return parameters, float(np.max(np.abs(residual)))
+
+
+def pole_time_constant(frequency, magnitude):
+    """First-order time constant 1 / (2 pi f3dB) of a low-pass magnitude response, and its peak
+    above the low-frequency level in dB.
+
+    The level is the first point; f3dB is the first fall below it by 3 dB, interpolated on log scales.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.shape != magnitude.shape or frequency.ndim != 1:
+        raise SweepError("frequency and magnitude columns differ in shape")
+    if frequency.size < 5:
+        raise SweepError(f"response holds {frequency.size} points, at least 5 wanted")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise SweepError("response holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise SweepError("response frequencies must rise from above zero and magnitudes be positive")
+
+    # first fall through the -3 dB level
+    level = magnitude[0]
+    below = np.nonzero(magnitude < level / np.sqrt(2))[0]
+    if below.size == 0:
+        raise SweepError(f"response stays within 3 dB up to {frequency[-1]:.3g} Hz")
+    index = below[0]
+    if frequency[index] < POLE_MARGIN * frequency[0]:
+        raise SweepError(f"response falls 3 dB by {frequency[index]:.3g} Hz, too near the first point")
+    low, high = np.log(magnitude[index - 1:index + 1])
+    start, stop = np.log(frequency[index - 1:index + 1])
+    corner = np.exp(start + (np.log(level / np.sqrt(2)) - low) * (stop - start) / (high - low))
+    peak = 20 * np.log10(magnitude.max() / level)
+    return float(1 / (2 * np.pi * corner)), float(peak)
 
 
 def threshold(parameters, current):
