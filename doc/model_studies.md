@@ -31,16 +31,25 @@ responses on internal nodes (ddt), so OpenVAF compiles the model without any eve
 | skew, curve | 0, 2.594e7 1/A^2 | first- and second-order change of 1/gm with idiff |
 | voffset | 0 | output offset at zero current |
 | vcm_ratio | 0.4274 | output common mode as a share of vdd |
-| tau_bias, tau_loop | 100 ns, 70 ns | wake settling |
+| tau_bias, tau_loop | 96.04 ns, 15.35 ns | wake settling: the bias line's pole and the loop's closed-loop pole |
 
-The two time constants are set from the wake bench at tt (code 255 within 1 mV 0.39 us after the
-clamp lets go), and no block run sets them per corner. With the defaults and the wake bench's
-timing, the model settles to within 1 mV at code 255 in 1.249 us against the transistors' 1.251 us
-(a copy of the wake bench's stimulus on the model, tt, not committed, against the wake row at tt).
+The two time constants come from small-signal runs of the same block deck at code 128: tau_bias
+from the pole of the array's gate line vbp against an injected AC current, tau_loop from the -3 dB
+frequency of the injected differential current to the threshold, with the 2 pF loads. The loop
+response shows no peak (loop_peak_db 0.000 at tt and ff_hot), so the model stays first order.
+With these, the model alone wakes to within 1 mV at code 255 in 0.885 us at tt and 0.872 us at
+ff_hot (tau_bias 96.0 and 111.0 ns, tau_loop 15.3 and 12.9 ns), 0.28 and 0.39 us sooner than the
+transistors' 1.162 and 1.262 us (model bench, nominal, extracted array, printed as
+model_settle_us; wake bench, signoff sim of each corner). The model leaves out two large-signal
+effects of the wake: the transistors' output swings about 46 mV the wrong way and then overshoots
+by about 190 mV when the clamp lets go, and the output follows vbp's slow tail, which decays with
+130 to 140 ns before the release, while the model weighs the bias error by its share of the whole
+vbp swing and so under-weights that tail about tenfold. The model's wake is therefore an
+optimistic estimate, and the wake rows stay on the transistors.
 
 ## The model bench
 
-benches/model.py takes every parameter except the time constants from block runs of the same
+benches/model.py takes every parameter from block runs of the same
 corner and mismatch sample, and compares the model's INL with the transistors'. One run does this:
 
 1. The channel's operating point at code 128 (the linearity bench's first pass).
