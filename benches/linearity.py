@@ -2,9 +2,6 @@
 
 import argparse
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import linearity_post  # noqa: E402
 from thresh.linearity import SweepError  # noqa: E402
+from thresh.ngspice import simulate  # noqa: E402
 
 # Nodes of the two feedback loops. These fourteen keep every code off gmin stepping at tt,
 # ss_cold and ff_hot, schematic or extracted. Fewer let some codes fall back, and each nodeset
@@ -59,8 +57,6 @@ set wr_vecnames
 wrdata {{data}} {COLUMNS}
 """
 
-NGSPICE_ERROR = re.compile(r"^\s*error\b|mif-error|simulation\(s\) aborted|\bfailed!|timestep too small",
-                           re.IGNORECASE)
 
 
 def write_deck(path, title, extra, control):
@@ -75,22 +71,6 @@ def write_deck(path, title, extra, control):
              *extra,
              ".control", control.strip(), ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-
-
-def simulate(deck):
-    """Run one deck, return its log text and the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = deck.with_suffix(".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise SweepError(f"{deck.name} failed (exit {result.returncode}): {errors[:3]}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return text, cpu
 
 
 def operating_point(folder):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import linearity  # noqa: E402
 import linearity_post  # noqa: E402
-from thresh import model_fit, model_run  # noqa: E402
+from thresh import model_fit, model_run, ngspice  # noqa: E402
 from thresh.linearity import CODES, SweepError, endpoint_fit, figures  # noqa: E402
 
 # injected current out of sumb into suma; the differential current is twice it, and the
@@ -26,11 +26,6 @@ SAME_SAMPLE_LIMIT = 20e-6
 
 # the compiled model against the fit's own equations, far below the 0.2 LSB (0.4 mV) it is held to
 EQUATIONS_LIMIT = 1e-6
-
-# ngspice messages that linearity.simulate lets pass and that void a run here
-MORE_ERRORS = re.compile(r"unrecognized parameter|model issue|no such command|unable to|cannot open|"
-                         r"couldn't be loaded|undefined parameter|is not a valid|unknown (?:subckt|model|device)",
-                         re.IGNORECASE)
 
 # small-signal sweeps, one decade below the slowest bias pole to above the fastest loop pole
 AC_SWEEP = "ac dec 20 1k 100meg"
@@ -99,17 +94,6 @@ def read_operating_point(path):
         raise SweepError(f"{path}: operating point lacks a loop node") from None
 
 
-def check_log(deck, text):
-    errors = [line for line in text.splitlines() if MORE_ERRORS.search(line)]
-    if errors:
-        raise SweepError(f"{deck.name}: {errors[:3]}")
-
-    # A point that only the transient operating point settles can be off by LSBs (array bench,
-    # extracted array), while gmin stepping lands on the same solution.
-    if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
-        raise SweepError(f"{deck.name}: a point reached only the transient operating point")
-
-
 def block_deck(folder, nodesets, transfer=True):
     """Write and run the block deck from the channel's operating point: the injected transfer and
     the small-signal settling, if asked for, then the group steps with the summing nodes and
@@ -141,8 +125,7 @@ def block_deck(folder, nodesets, transfer=True):
     lines = [line for line in lines if line]
     deck = folder / "model_blocks.sp"
     deck.write_text("\n".join(lines) + "\n")
-    text, cpu = linearity.simulate(deck)
-    check_log(deck, text)
+    text, cpu = ngspice.simulate(deck, more=ngspice.MODEL_ERRORS)
     return cpu
 
 

@@ -2,13 +2,15 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from thresh import ngspice  # noqa: E402
+from thresh.linearity import SweepError  # noqa: E402
 from seq_expect import FIRST_EDGE, PERIOD, READY_EDGE, Stimulus, check_times, edges_after, expected  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,8 +36,8 @@ SETTLED_MV = 1.0
 CLAMPED_MV = 10.0
 OUTPUTS = ["bias_en", "clamp", "ready"]
 
-NGSPICE_ERROR = re.compile(r"^\s*error\b|mif-error|simulation\(s\) aborted|\bfailed!|timestep too small"
-                           r"|could not|cannot", re.IGNORECASE)
+# the d_cosim and OSDI loaders report a missing library in these words
+LOAD_ERRORS = re.compile(r"could not|cannot", re.IGNORECASE)
 
 
 def pwl(steps):
@@ -111,13 +113,10 @@ def simulate(path):
     for needed in (COSIM, MODEL):
         if not needed.is_file():
             raise SystemExit(f"seq: {needed} is missing (make cosim model)")
-    log = path.with_suffix(".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if NGSPICE_ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"seq: ngspice failed (exit {result.returncode}): {errors[:3]}")
+    try:
+        ngspice.simulate(path, more=LOAD_ERRORS)
+    except SweepError as error:
+        raise SystemExit(f"seq: {error}") from None
 
 
 def read_wave(path):

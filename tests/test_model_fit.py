@@ -258,6 +258,6 @@ def test_model_sweep_garbled_fails(tmp_path):
     print("a model sweep with a word in place of a number")
     (tmp_path / "sweep.dat").write_text(" v-sweep vth\n 0 1.0\n 1 x\n")
     with pytest.raises(SweepError):
-        model_run.read_sweep(tmp_path / "sweep.dat")
+        model_run.read_columns(tmp_path / "sweep.dat", "model sweep")
     with pytest.raises(SweepError):
-        model_run.read_sweep(tmp_path / "missing.dat")
+        model_run.read_columns(tmp_path / "missing.dat", "model sweep")

@@ -1,23 +1,15 @@
 """Runs of the compiled Verilog-A model in ngspice."""
 
-import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from thresh import model_fit
+from thresh import model_fit, ngspice
 from thresh.linearity import SweepError
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path("build/model/thresh_channel.osdi")
 SOURCE = Path("model/thresh_channel.va")
-
-ERRORS = re.compile(r"^\s*error\b|mif-error|simulation\(s\) aborted|\bfailed!|timestep too small|"
-                    r"unrecognized parameter|model issue|no such command|unable to|cannot open|"
-                    r"couldn't be loaded|undefined parameter|is not a valid|unknown (?:subckt|model|device)",
-                    re.IGNORECASE | re.MULTILINE)
 
 # wake bench timing from the wake: bias_en and the clamp's release at half swing (wake, tt,
 # extracted array), and its 1 mV settling band
@@ -36,43 +28,17 @@ def osdi_path():
     return osdi
 
 
-def simulate(deck):
-    """Run one deck in its folder; return its log text and CPU seconds, or raise on any error."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = deck.with_suffix(".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if ERRORS.search(line)]
-    if result.returncode != 0 or errors:
-        raise SweepError(f"{deck.name} failed (exit {result.returncode}): {errors[:3]}")
-    return text, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def read_wave(path):
+def read_columns(path, what):
+    """Scale and one vector of a wrdata file, or raise if it holds no whole table."""
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()] \
         if Path(path).is_file() else []
     try:
         data = np.array(lines[1:], dtype=float)
     except ValueError:
-        raise SweepError(f"{path}: unreadable model wake") from None
+        raise SweepError(f"{path}: unreadable {what}") from None
     if len(lines) < 3 or data.ndim != 2 or data.shape[1] != 2:
-        raise SweepError(f"{path}: no model wake")
+        raise SweepError(f"{path}: no {what}")
     return data[:, 0], data[:, 1]
-
-
-def read_sweep(path):
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()] \
-        if Path(path).is_file() else []
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError:
-        raise SweepError(f"{path}: unreadable model sweep") from None
-    if len(lines) < 2 or data.ndim != 2 or data.shape[1] != 2:
-        raise SweepError(f"{path}: no model sweep")
-    return np.rint(data[:, 0]).astype(int), data[:, 1]
 
 
 def write_channel(path, parameters):
@@ -110,8 +76,9 @@ def model_sweep(folder, parameters, vdd, temp, name="model_sweep", osdi=None):
              ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    _, cpu = simulate(deck)
-    codes, vth = read_sweep(folder / f"{name}.dat")
+    _, cpu = ngspice.simulate(deck, more=ngspice.MODEL_ERRORS)
+    codes, vth = read_columns(folder / f"{name}.dat", "model sweep")
+    codes = np.rint(codes).astype(int)
     return codes, vth, cpu
 
 
@@ -166,6 +133,6 @@ def model_wake(folder, parameters, vdd, temp, name="model_wake", osdi=None):
              ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    _, cpu = simulate(deck)
-    time, vth = read_wave(folder / f"{name}.dat")
+    _, cpu = ngspice.simulate(deck, more=ngspice.MODEL_ERRORS)
+    time, vth = read_columns(folder / f"{name}.dat", "model wake")
     return settle_time(time, vth), cpu
