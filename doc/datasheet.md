@@ -182,6 +182,6 @@ named under Results. The layout picture comes from `make layout-picture`.
 ## Limits not met
 
 The stretch row wake_fast (at most 1 us) is not met: the wake takes 1.13 to 1.26 us over the
-three corners. The attempts to reach it, an earlier clamp release and a vbp boost while the
+three corners (wake, nominal, extracted array, the .ci/run named under Results). The attempts to reach it, an earlier clamp release and a vbp boost while the
 outputs are clamped, are recorded in doc/design_notes.md (Wake with the sequencer acting). Every
 binding row is met. Open items stand in signoff/pending.
