@@ -1,6 +1,9 @@
 """Excursion and settling after code and supply steps"""
 
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -198,3 +201,31 @@ def test_wave_file_round_trip_and_garbled_files(tmp_path):
         read_wave(path, ["vth"])
     with pytest.raises(WaveError, match="was not written"):
         read_wave(tmp_path / "missing.dat", ["vth"])
+
+
+def write_wave(path, time, columns):
+    names = list(columns)
+    rows = [" time " + " ".join(names)]
+    rows += [f" {t:.9e} " + " ".join(f"{columns[name][i]:.6e}" for name in names) for i, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("cut", ["header_only", "mid_sequence", "mid_row"])
+def test_code_step_post_exits_non_zero_on_a_truncated_wave(tmp_path, cut):
+    time, vth, wave = code_waveform({})
+    columns = {"vth": vth, **wave}
+    wave_file = tmp_path / "code_step_wave.dat"
+    if cut == "header_only":
+        write_wave(wave_file, time[:1], {name: value[:1] for name, value in columns.items()})
+    elif cut == "mid_sequence":
+        half = time.size // 2
+        write_wave(wave_file, time[:half], {name: value[:half] for name, value in columns.items()})
+    else:
+        write_wave(wave_file, time, columns)
+        text = wave_file.read_text()
+        wave_file.write_text(text[: len(text) // 2])
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "code_step_post.py")],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "code_step_post:" in result.stdout
+    assert "glitch_mv" not in result.stdout
