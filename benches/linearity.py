@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -60,6 +61,7 @@ save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tai
 + v(xdut.xcore.vdda) v(xdut.xcore.xota.fold_p) v(xdut.xcore.xota.fold_n) v(xdut.xcore.ib_p)
 + v(xdut.xcore.ib_pc) v(xdut.xcore.xcmfb.mirror) v(xdut.xcore.vcm) {' '.join(PROBES)}
 dc vcode 0 255 1
+rusage totiter
 let vth = v(outp) - v(outn)
 let tail_vdsat = {PROBES[0]}
 let fold_vdsat_p = abs({PROBES[1]})
@@ -109,15 +111,23 @@ def operating_point(folder):
     return nodesets, cpu
 
 
+def newton_iterations(text):
+    """Newton iterations of a run, from the count that `rusage totiter` prints."""
+    counts = re.findall(r"^Total iterations = (\d+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise SweepError(f"the sweep log holds {len(counts)} iteration counts, one wanted")
+    return int(counts[0])
+
+
 def sweep(folder, name, nodesets, continuation=True):
-    """256-code sweep, by continuation unless told otherwise; returns its CPU seconds and how many
-    codes fell back to gmin stepping."""
+    """256-code sweep, by continuation unless told otherwise; returns its CPU seconds, how many
+    codes fell back to gmin stepping and its Newton iterations."""
     data = f"{name}.dat"
     write_deck(folder / f"{name}.sp", f"linearity: 256-code sweep ({name})",
                (CONTINUATION if continuation else []) + nodesets,
                SWEEP_CONTROL.format(data=data))
     text, cpu = simulate(folder / f"{name}.sp")
-    return cpu, text.count("Starting dynamic gmin stepping")
+    return cpu, text.count("Starting dynamic gmin stepping"), newton_iterations(text)
 
 
 def main():
@@ -132,16 +142,18 @@ def main():
     print(f"linearity: operating point at code {START_CODE}", flush=True)
     nodesets, op_cpu = operating_point(folder)
     print("linearity: sweeping 256 codes", flush=True)
-    sweep_cpu, fallbacks = sweep(folder, "linearity_sweep", nodesets)
+    sweep_cpu, fallbacks, iterations = sweep(folder, "linearity_sweep", nodesets)
     linearity_post.report(folder, folder / "linearity_sweep.dat")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
     print(f"operating_point_cpu_s = {op_cpu:.1f}")
     print(f"sweep_fallbacks = {fallbacks}")
+    print(f"sweep_iterations = {iterations}")
 
     # compare with the plain sweep, whose every code starts from scratch
     if args.compare:
         print("linearity: reference sweep, every code by gmin stepping", flush=True)
-        reference_cpu, reference_fallbacks = sweep(folder, "reference_sweep", [], continuation=False)
+        reference_cpu, reference_fallbacks, reference_iterations = sweep(folder, "reference_sweep", [],
+                                                                          continuation=False)
         fast = linearity_post.read_columns(folder / "linearity_sweep.dat")["vth"]
         slow = linearity_post.read_columns(folder / "reference_sweep.dat")["vth"]
         if fast.size != 256 or slow.size != 256:
@@ -149,6 +161,7 @@ def main():
         difference = np.abs(fast - slow)
         print(f"reference_cpu_s = {reference_cpu:.1f}")
         print(f"reference_fallbacks = {reference_fallbacks}")
+        print(f"reference_iterations = {reference_iterations}")
         print(f"sweep_difference_uv = {1e6 * float(np.max(difference)):.4f}")
         print(f"sweep_difference_code = {int(np.argmax(difference))}")
 

@@ -272,7 +272,7 @@ def main():
 
     # transistors
     print("model: transistor sweep, 256 codes", flush=True)
-    sweep_cpu, fallbacks = linearity.sweep(folder, "linearity_sweep", nodesets)
+    sweep_cpu, fallbacks, iterations = linearity.sweep(folder, "linearity_sweep", nodesets)
     columns = linearity_post.read_columns(folder / "linearity_sweep.dat")
     transistor_codes = np.rint(columns["v-sweep"]).astype(int)
     transistor = figures(transistor_codes, columns["vth"])
@@ -315,6 +315,7 @@ def main():
     print(f"model_cpu_s = {model_cpu:.2f}")
     print(f"model_wake_cpu_s = {wake_cpu:.2f}")
     print(f"sweep_fallbacks = {fallbacks}")
+    print(f"sweep_iterations = {iterations}")
 
     # write both transfers for plots
     with (folder / "model_compare.csv").open("w") as handle:
