@@ -184,3 +184,47 @@ thresh_seq. Each finding below names the bench, test or row that now covers it.
      - Figures corrected, the clock range stated, and the divider drawn 0.69 um wide with the
        same resistance.
      - signoff/pending, the datasheet
+
+Review of release 0.4
+---------------------
+
+Release 0.4 (commit 8356871) was read again as a designer would, with a fresh-clone run of
+.ci/run and copies of the tt linearity sweep deck run with ngspice's iteration count. Each finding
+names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - CI took 4,118 s and 27,984 CPU s on a fresh clone, against 30 minutes and 12,000 CPU s.
+       The 80 sweeps of 256 codes that the linearity and model rows ask for made most of it,
+       and the tt sweep took 13,869 Newton iterations, against 1,556 with ideal select lines.
+     - Not fixed. Each sweep now prints sweep_iterations, and the design notes (Select driver
+       at DC) record where the iterations go and three attempts at 3,000, none kept. The row
+       sweep_iterations stands in signoff/pending with the landed figure, and CI's wall and
+       CPU seconds stay over their limits.
+     - rows sweep_iterations (tt, nominal), sweep_fallbacks (20 samples, every corner) and
+       model_sweep_fallbacks (5 samples, every corner); `make sweep-check` within 1 uV; the
+       CPU table that .ci/run prints
+   * - E2
+     - minor
+     - benches/code_step_post.py was said to print an unreadable wave's error and exit 0.
+     - The landed script already exits 1 on a WaveError. Run on a table with one row and on a
+       sequence cut short, it printed the error and exited 1. No change to the script.
+     - tests/test_steps.py feeds it a table with one row, a sequence cut halfway and a file cut
+       mid-row, and expects a non-zero exit and no glitch figure
+   * - E3
+     - minor
+     - code_step at tt: 127 to 128 spikes to -10.7 mV for about 1 ns, and 128 to 127 rises to
+       +7 mV about 15 ns after the edge and recovers in about 50 ns with a 1.1 mV undershoot,
+       with no note of the charge that makes it.
+     - The cause is written in the design notes (Code step at mid-scale), from one run with the
+       summing, steering and select nodes saved.
+     - design notes; code_glitch and code_settle at every corner

@@ -878,3 +878,68 @@ for the model's agreement, the nominal corners and the two 105 C crossings) make
 run's CPU. What is left to try: continuation that does not fail where three or more bits change
 (64 codes of 256, whose failed tries and fresh operating points make about 60 % of the Newton iterations of the tt sweep), and fewer nodesets where a whole CI run
 shows no fallback.
+
+## Select driver at DC
+
+A 256-code sweep of the channel spends most of its Newton iterations on thresh_driver, and the
+design review of release 0.4 asks for at most 3,000 at tt, nominal. Every sweep now prints its
+count as `sweep_iterations` (ngspice's `rusage totiter` after the `dc` command), and the row
+sweep_iterations holds it at tt. The landed driver gives 13,869, so the row stands in
+signoff/pending.
+
+The runs below are copies of the tt sweep deck that `signoff sim signoff/bei_thresh.toml
+linearity --corner tt` writes (extracted array, sixteen nodesets, the continuation element,
+Sparse 1.3, the sign-off's ngspice init), with thresh_driver replaced, run one thread each by
+plain `ngspice -b` outside the repository (not committed). Figures are whole sweeps of 256 codes
+unless a row names codes 0 to 63. The driver-alone rows are thresh_driver with its code pins from
+the same bench sources and no load.
+
+| Select lines from | Sweep iterations |
+|---|---|
+| B-sources of the code bits, no driver (a diagnostic only) | 1,811 (7 a code) |
+| one inverter a line, L 1 um, from those B-sources (a diagnostic only) | 3,746 |
+| one inverter a line, L 0.15 um, codes 0 to 63 | 1,985 (909 at L 1 um) |
+| three inverters a line, L 0.15 um | 29,798 |
+| thresh_driver as landed | 13,869 |
+| thresh_driver, sense removed | 10,545 |
+
+Where the iterations go:
+
+- A code step that ngspice's continuation cannot finish costs 100 iterations (its floor on
+  `itl2`) and then a fresh operating point from the nodesets (38 to 47). With the landed driver
+  every step of three or more bits fails, and so does the next step, whatever it is. A sweep
+  through codes 4, 4, 5, 6, 7 failed the repeated 4 (139 iterations) although nothing had
+  changed, and the fresh operating point agrees with the continued solution to 1e-11 V at code
+  4, so the state that a fresh operating point leaves is one from which continuation cannot
+  start. `pivtol` 1e-10 or 1e-7 changed nothing. Without the continuation element the sign-off's
+  HSPICE compatibility starts every code from junction initialisation, 38 iterations a code.
+- A step that continuation does finish costs 27 to 36 iterations (bit 0 alone, or bit 1 rising
+  as bit 0 falls), against 7 with ideal select lines. A lone inverter driven from a code pin
+  costs 7 to 9 iterations a flip, and holding its output at the right level with a 1 S bench
+  conductance only brings that to 6 or 7, because each flipped transistor's own voltage
+  limiting, ngspice's linear predictor and the body network of the kit's models set the count,
+  not the node voltages. Each stage that must flip after another adds to it, and the sense loop,
+  which lets a line rise only after its partner has fallen, doubles the depth that the rising
+  line waits through.
+- In the driver alone the slice of bit 0 takes 17 iterations where it falls and 35 where it
+  rises; with the sense removed, 12 or 13.
+
+So 3,000 iterations (11.7 a code) needs every code to converge within about one MOSFET flip of
+the ideal select lines, which no driver of more than one stage reaches in ngspice's DC
+continuation. Three attempts are recorded:
+
+| Attempt | tt | Other runs | Kept |
+|---|---|---|---|
+| 1. each line held low by its own NMOS until its partner is low (the NMOS gate a NAND of want and the sense, like the PMOS gate), so no line is ever held by leakage alone | 13,348 | steps of three bits converge (25), four or more still fail; driver alone 7,767 against 8,228 | no |
+| 2. attempt 1 with every driver device at L 1 um | 5,840 | ff_hot 6,622, ss_cold 19,566 (18,460 as landed); at L 0.5 um, 8,065 at tt and 32,334 with three gmin fallbacks at ss_cold; at L 0.18 um gmin fallbacks in the driver alone | no |
+| 3. the sweep reaching each code another way: Gray order; falling codes; a repeated point before every carry of three or more bits; half steps with every driver node held at a driver-alone solution by a 1 S bench conductance on the half step and released on the code | 17,868; 4,755 for codes 63 to 0 (3,809 rising); 15,914; 42,509 | the held half steps themselves failed continuation | no |
+
+The iteration counts move by factors of several with small changes that do not change the
+circuit's function (L 0.18 against 0.25 against 0.5 um in attempt 2, long channels in one group
+of devices at a time), so a driver tuned to one corner is no guarantee at another or on a
+mismatch sample, which is why attempt 2 did not go into the design. The landed driver keeps its
+timing rows, and the sweep keeps its sixteen nodesets and the continuation element. In the
+fresh operating points the matrix is reordered each time (4.4 s of 10.6 s of analysis in a short
+run of five codes), so the cascade of failures after each fresh operating point is also the
+largest part of a sweep's CPU. Not fixed: why continuation cannot start from a fresh operating
+point. A step that could would leave only the 63 carries of three or more bits to fall back.
