@@ -225,6 +225,11 @@ names what now covers it.
      - code_step at tt: 127 to 128 spikes to -10.7 mV for about 1 ns, and 128 to 127 rises to
        +7 mV about 15 ns after the edge and recovers in about 50 ns with a 1.1 mV undershoot,
        with no note of the charge that makes it.
-     - The cause is written in the design notes (Code step at mid-scale), from one run with the
-       summing, steering and select nodes saved.
+     - No design change. From one run with the summing, steering and select nodes saved, the
+       spike is select-line charge put through the switch gates before the OTA answers (a low
+       line is dragged to -0.80 V while its partner falls), and the bump is charge that the
+       steering nodes carry across during the overlap and leave on the new summing node, which
+       Rf then drains with RfCf of 16 ns. The undershoot is 0.14 mV from final, not 1.1 mV.
+       The probed units explain a third of the bump's 23 fC, and the rest comes from units of
+       bits 1 to 6 that the run did not probe (design notes, Code step at mid-scale).
      - design notes; code_glitch and code_settle at every corner

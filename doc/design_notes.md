@@ -576,6 +576,101 @@ supply, so 100 mV of droop shrinks the span by about 5.6 mV.
 | A first code_step run at 0.5 ns steps took 357 CPU s for 4.3 us (tt) | the deck's 0.5 ns print step is also ngspice's largest time step | 2 ns, as the wake bench uses: 114 CPU s for 5.3 us, and every figure within 0.5 % of the 0.5 ns run |
 | The post script refused the window after 0 to 255 and the one after 127 to 255 in supply_step (still moving 0.33 and 0.29 mV in the last 50 ns) | a full-scale step leaves a tail of several mV that lasts past 500 ns | the full-scale holds and the set-up holds before supply edges are 1 us |
 
+### Code step at mid-scale: where the charge comes from
+
+At a mid-scale step every unit changes side. The 128 units of bit 7 move one way and the 127
+units of bits 0 to 6 move the other, so the charge that a switching unit carries cancels across
+the array only as far as the bits carry it alike. What remains sets the threshold's excursion in
+code_step. The figures below come from one run, a copy of the code_step deck of
+`signoff sim signoff/bei_thresh.toml code_step --corner tt`, with extra nodes saved, tt, nominal,
+extracted array, run outside the repository. The copy keeps the bench's 2 ns step, stops at
+1.3 us after the steps 127 to 128 and back, and gives the bench run's threshold at every point.
+It also saves the summing nodes, all select lines, the OTA's internal nodes, vbp, vbpc, and the
+steering nodes and switch currents of one bit-7 unit (xr06c07) and of the bit-0 unit (xr07c07).
+Times are given from the mid-point of the code source's 1 ns ramp. Note that ngspice reports a
+switch's drain current as a magnitude, so you must sign it by the steering node's voltage against
+the summing node's.
+
+| Figure | 127 to 128 | 128 to 127 |
+|---|---|---|
+| Largest threshold error from final (mV) | -11.7 at 0.55 ns | +8.0 at 15.7 ns |
+| Back within 1 mV of final (ns) | 1.2 | 53.3 |
+| Falling select line of bit 0, of bit 7 (ns) | 0.44, 0.45 | 0.41, 0.49 |
+| Rising select line of bit 0, of bit 7 (ns) | 0.85, 1.12 | 0.83, 1.09 |
+| Lowest point of a line before it rises (V) | -0.80 (selb7) | -0.81 (selb5) |
+| suma minus sumb at its peak (mV) | +24.4 | +13.6 |
+| Differential charge at its peak (fC) | 130 | 78 |
+| suma minus sumb once the lines settle (mV) | -0.05 | +3.36 |
+| Differential charge once the lines settle (fC) | -0.4 | +23.2 |
+| Charge drained through Rf (fC) | -1.6 | +23.3 |
+| Share of the probed units, bits 1 to 6 taken as bit 0 (fC) | -1.0 | +7.4 |
+| vbpc at the edge, and 10 ns later (mV) | -156, +18.4 | -143, -15.8 |
+
+The differential charge is suma's charge less sumb's, counted with 4.65 pF on each summing node.
+That value is fitted as the one that holds the charge constant once every select line is within
+50 mV of its rail, 1.6 ns after the code edge in both steps. The run's own extraction of the array
+gives about 2.4 pF of it (1.0 pF to other nets and 0.71 pF to the other summing node, counted
+twice), and the rest is the OTA's input pair and the switches on each node.
+
+In both steps each bit's falling line crosses mid-supply 0.41 to 0.49 ns after the code edge and
+its partner rises at 0.83 to 1.14 ns, with bit 7's rising line 0.26 ns behind bit 0's. The
+summing nodes drop together by 53 to 57 mV, and vbpc is pulled down by 143 to 156 mV, mostly by
+bit 7's lines.
+
+The spike at 127 to 128 (-10.7 mV absolute) is charge that the edge puts on the summing nodes
+before the OTA can answer. A line that is still low is dragged below vss while its partner falls.
+selb7 reaches -0.80 V before it rises, and the lower bits' sela lines no lower than -0.30 V. With
+1.48 fF of gate on each switch that is on, this is 151 fC on the sumb side against 42 fC on the
+suma side, 109 fC apart, close to the 130 fC peak of differential charge. sumb falls 24.4 mV below
+suma, and Cf passes 42 % of that to the outputs (1.47 pF against 2.03 pF of load), which predicts
+-10.3 mV against the -9.7 mV that the threshold moved at that instant. The charge goes back as
+the late lines rise, and at most 1.6 fC is left. At 128 to 127 the same kick is smaller, because
+selb5 and selb6 (-0.81 and -0.69 V) on the sumb side are partly offset by sela7 (-0.27 V) on suma.
+
+The bump at 128 to 127 is charge that the steering nodes carry across during the overlap and
+keep. While the early line falls, a unit's steering node is pulled down (92 to 153 mV in the
+probed units), and the old switch, still fully on, refills it from the old summing node. When the
+late line rises, the steering node is pushed 87 to 107 mV above both summing nodes and empties
+into both, then into the new one alone once the old switch is off. Each probed unit leaves its old
+node 0.11 to 0.15 fC down. Against an instant swap of its 99 nA at 0.7 ns, the new node ends ahead
+of the old one by 0.392 fC (bit 7) and 0.402 fC (bit 0) at 127 to 128, and by 0.387 and 0.448 fC
+at 128 to 127. If bits 1 to 6 carried what the bit-0 unit carries, the array would net -1.0 and
++7.4 fC, against the -1.6 and +23.3 fC that the loop drains through Rf (+24.7 fC from the feedback
+resistor currents). The probed units therefore account for the step 127 to 128 and for a third of
+the step 128 to 127. The other 16 fC, about 0.13 fC a unit, must come from units that were not
+probed, because the switches are the only path besides Rf that conducts into the summing nodes.
+This run cannot say which bits. The depth of a line's undershoot alone does not predict it,
+because at 127 to 128 the bit-7 unit, whose late line went to -0.80 V, carried no more than the
+bit-0 unit.
+
+Once the lines settle, 15.6 fC of the 23.2 fC sits on the summing nodes as suma 3.36 mV above
+sumb. The loop moves it into Cf within about 14 ns, and Rf drains Cf with RfCf of 16.2 ns
+(Rf 10.99 kOhm in this run). The threshold therefore peaks at +7.0 mV absolute, 8.0 mV from final,
+15.7 ns after the code edge and is back within 1 mV after 53.3 ns. It crosses its final value at
+about 70 ns, undershoots it by 0.14 mV at 86 ns and is within 0.01 mV by 150 ns. The 1.1 mV quoted
+for the undershoot is the threshold itself (-1.14 mV) against a final value of -1.00 mV.
+
+The other suspected charges are balanced or too small.
+
+| Candidate | Figure from this run | Why it does not make the bump |
+|---|---|---|
+| Select wiring into the summing nodes | +1.06 and -1.06 fC on suma minus sumb, from the extracted couplings and the lines' end states | set by the end states, and of the wrong sign at 128 to 127 |
+| Switch gate feedthrough | gate charge 1.56 fC on, 0.67 fC off | set by the end states, and 128 and 127 units change state in opposite directions, which leaves at most one unit's 0.89 fC |
+| vbpc and vbp | vbpc is +18.4 or -15.8 mV off after 10 ns and returns with a 75 ns time constant, and vbp moves 1.2 to 1.8 mV the other way | both couple equally to suma and sumb (13.13 and 13.12 fF, 176.45 and 176.20 fF) and move every unit's current alike, by about 0.3 %, which at mid-scale is a few microvolts of threshold |
+| OTA folding nodes | fold_p minus fold_n moves up to 6.2 and 5.8 mV after the lines settle | alike in both steps, while only one step has a bump |
+
+vbpc's offset comes from bit 7's lines, because selb7 couples 33.5 fF more to vbpc than sela7
+does (226.2 against 192.7 fF), which leaves 58 fC on vbpc at each step. The undershoot at 86 ns
+is over by 150 ns while vbpc is still 2.5 mV off, so it belongs to the loop and not to the bias
+line.
+
+This is expected behaviour of make-before-break steering and not a design fault. The glitch of
+11.7 mV at tt is inside code_glitch's 20 mV, whose worst case is 12.6 mV at ss_cold, and 53 ns of
+mid-scale settling is well inside code_settle's 200 ns, whose tt figure (151 ns) comes from the
+full-scale step. The size of the bump depends on how alike the bits' select edges are, so if you
+change thresh_driver, rerun code_step as well as the driver bench. Note also that a select line
+that is still low goes as low as -0.81 V in these steps, which no row reports.
+
 ## Convergence guard
 
 Commit 75da8b5 moved the benches to one ngspice runner, thresh/ngspice.py, and the refusal of a
