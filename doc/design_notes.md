@@ -1002,18 +1002,22 @@ Where the iterations go:
 
 - A code step that ngspice's continuation cannot finish costs 100 iterations (its floor on
   `itl2`) and then a fresh operating point from the nodesets (38 to 47). With the landed driver
-  every step of three or more bits fails, and so does the next step, whatever it is. A sweep
-  through codes 4, 4, 5, 6, 7 failed the repeated 4 (139 iterations) although nothing had
-  changed, and the fresh operating point agrees with the continued solution to 1e-11 V at code
-  4, so the state that a fresh operating point leaves is one from which continuation cannot
-  start. `pivtol` 1e-10 or 1e-7 changed nothing. Without the continuation element the sign-off's
-  HSPICE compatibility starts every code from junction initialisation, 38 iterations a code.
+  every step of three or more bits fails this way, and in the runs of a few codes each so does
+  the step after it (128 to 129 after 127 to 128). The first two points of every `dc` command
+  fail too, whatever the code does: with the code held at 7 they took 144 iterations each and
+  every later point 2 (6, 6 and then 2 with ideal select lines), although the fresh operating
+  point agrees with the continued solution to 1e-11 V. `pivtol` 1e-10 or 1e-7, `bypass=0`,
+  `gmin=1e-10` and `rshunt=1e9` changed none of this. So the sweep stays one `dc` command: as 64
+  commands of four codes it took 22,521 iterations and 464 s of analysis. Without the
+  continuation element the sign-off's HSPICE compatibility starts every code from junction
+  initialisation, 38 iterations a code.
 - A step that continuation does finish costs 27 to 36 iterations (bit 0 alone, or bit 1 rising
   as bit 0 falls), against 7 with ideal select lines. A lone inverter driven from a code pin
   costs 7 to 9 iterations a flip, and holding its output at the right level with a 1 S bench
-  conductance only brings that to 6 or 7, because each flipped transistor's own voltage
-  limiting, ngspice's linear predictor and the body network of the kit's models set the count,
-  not the node voltages. Each stage that must flip after another adds to it, and the sense loop,
+  conductance only brings that to 6 or 7. The count is therefore set inside the transistors
+  (ngspice's voltage limiting, its linear predictor from the last two codes, and the body
+  resistor network that the kit's models add to every transistor), not by the node voltages.
+  Which of these dominates was not isolated. Each stage that must flip after another adds to it, and the sense loop,
   which lets a line rise only after its partner has fallen, doubles the depth that the rising
   line waits through.
 - In the driver alone the slice of bit 0 takes 17 iterations where it falls and 35 where it
@@ -1034,7 +1038,7 @@ circuit's function (L 0.18 against 0.25 against 0.5 um in attempt 2, long channe
 of devices at a time), so a driver tuned to one corner is no guarantee at another or on a
 mismatch sample, which is why attempt 2 did not go into the design. The landed driver keeps its
 timing rows, and the sweep keeps its sixteen nodesets and the continuation element. In the
-fresh operating points the matrix is reordered each time (4.4 s of 10.6 s of analysis in a short
-run of five codes), so the cascade of failures after each fresh operating point is also the
-largest part of a sweep's CPU. Not fixed: why continuation cannot start from a fresh operating
-point. A step that could would leave only the 63 carries of three or more bits to fall back.
+landed tt sweep (run beside six other sweeps), device evaluation took 84 s of the 131 s of
+analysis and reordering 7 s, so a sweep's CPU follows its iterations. Not fixed: why
+continuation cannot take the first two points of a `dc` command, or the step after a failed
+one, when nothing in the circuit has changed.
