@@ -97,7 +97,7 @@ signed off.
 | `make layout` | draws the array into build/gds/thresh_array.gds from layout/thresh_array.py and the array map |
 | `make layout-picture` | writes doc/thresh_array_layout.png from the drawn array |
 | `make sum-coupling` | extracts the drawn array and prints each summing node's capacitance to every select line, vdd, vbp, vbpc and the other summing node, with the a-side less b-side figure of each bit |
-| `make sweep-check` | compares the linearity sweep with a gmin-stepping reference at every code, at tt and at ss_cold with mismatch |
+| `make sweep-check` | compares the linearity sweep with a gmin-stepping reference at every code, at tt and at ss_cold with mismatch, within 1 uV |
 | `make gmid` | sweeps the kit's devices in ngspice at tt, ss_cold and ff_hot into gm/ID tables under build/gmid |
 | `make slow`, `make fast` | every channel bench at ss_cold or ff_hot |
 | `make blocks`, `make crossings` | the block benches at the three corners or at the crossings |
@@ -118,7 +118,7 @@ outputs), feeds it through 1 kOhm enable, clamp and code drivers and a 5 uA refe
 
 | Bench | What it prints |
 |---|---|
-| benches/linearity.py | 256-code DC sweep of benches/linearity_circuit.spice, started at every code from nodesets taken from the corner's own operating point: span, smallest step, DNL and INL (endpoint fit), offset (codes 127 and 128), array headroom, input-pair room, header drop, folding-source room, output-branch current, lowest PMOS bias gate on vdda, worst output common-mode error, and the sweep's CPU seconds and fallbacks |
+| benches/linearity.py | 256-code DC sweep of benches/linearity_circuit.spice by continuation from code to code, with nodesets taken from the corner's own operating point for the codes where continuation fails: span, smallest step, DNL and INL (endpoint fit), offset (codes 127 and 128), array headroom, input-pair room, header drop, folding-source room, output-branch current, lowest PMOS bias gate on vdda, worst output common-mode error, and the sweep's CPU seconds, gmin fallbacks and Newton iterations |
 | benches/loop.sp | differential and common-mode loop gain by Tian's method at codes 0, 128 and 255: phase margins and the loop gain at 10 Hz |
 | benches/wake.sp | wake from sleep at code 255 with thresh_seq acting (Verilator in d_cosim, kit buffers on vccd), timed from sleep falling: settling to within 1 mV, ready time, slack and ready cycles |
 | benches/code_step.sp | the awake channel stepped through codes 127, 128, 127, 63, 64, 63, 0, 255, 0 from the code pins (1 ns edges): each judged step's excursion from its final value and time back within 1 mV, the mid-scale glitch and the longest settling (post script benches/code_step_post.py) |
@@ -127,7 +127,7 @@ outputs), feeds it through 1 kOhm enable, clamp and code drivers and a 5 uA refe
 | benches/noise.sp | differential output noise from 1 kHz to 10 MHz (Sparse solver, as KLU breaks `.noise`) |
 | benches/driver.sp | thresh_driver on the extracted array, summing nodes, vbp and vbpc held by sources at the channel's operating point, through code steps 127 to 128 and back, 0 to 255 and back, and 85 to 170 and back: skew between bits, delay, edge times and the overlap of each bit's two select lines against a replica switch |
 | benches/array_dnl.sp | the extracted array alone, its summing nodes held at the channel's summing-node voltage, gate lines from thresh_bias: DNL from its eight group currents (signoff/thresh_array.toml) |
-| benches/model.py | the Verilog-A model against the transistors at the same corner and sample: group currents and the transimpedance transfer from block runs, then both 256-code sweeps and the largest INL difference |
+| benches/model.py | the Verilog-A model against the transistors at the same corner and sample: group currents and the transimpedance transfer from block runs, then both 256-code sweeps and the largest INL difference, with the transistor sweep's CPU seconds, gmin fallbacks and Newton iterations |
 | benches/model.py --wake | the same fit at the nominal sample, then a transistor wake at code 0 for the release terms (the common mode's overshoot and the bias line's tail), then the model's and the transistors' wake at code 255 with the same enable timing: wake_error_us, the model's settle time less the transistors' |
 | benches/model_groups.py | the group-current block run alone: DNL from the eight group currents that the model takes |
 | tb/seq_bench.py | thresh_seq in d_cosim driving the Verilog-A model: every output at every clock edge against the sleep and wake sequence, sleep and reset mid-wake included; failures and ready cycles |
