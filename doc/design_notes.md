@@ -70,7 +70,7 @@ the old deck's to the printed digit (span 509.31 mV, DNL -0.003 to 0.0015 LSB, I
 
 `make sweep-check` runs the nodeset sweep and a reference sweep with no nodesets, where every
 code is found by gmin stepping with the same tolerances, and prints the largest difference over
-the 256 codes. Its limit is 2 uV (0.001 LSB).
+the 256 codes. Its limit is 1 uV (0.0005 LSB), 2 uV before the review of release 0.4.
 
 | Run (`make sweep-check`, extracted array) | Largest difference (uV) | At code | Nodeset sweep CPU (s), fallbacks | Reference CPU (s), fallbacks |
 |---|---|---|---|---|
@@ -82,6 +82,11 @@ the 256 codes. Its limit is 2 uV (0.001 LSB).
 The nodeset sweep stays within 0.15 uV (0.0001 LSB) of the reference at every code, so it adds no
 solver error that the DNL and INL rows could see, and it is about nine times faster. The
 reference found 253 or 254 of its 256 codes by gmin stepping.
+
+The same check on the continuation sweep of release 0.4 (`make sweep-check`, commit 7b40911,
+extracted array) gives 0.149 uV at code 184 at tt, nominal, and 0.0995, 0.094 and 0.0975 uV at
+ss_cold, nominal and mismatch samples 1 and 2. The sweep took 13,869 and 18,460 Newton
+iterations (tt and ss_cold, nominal), and the references 103,020 and 128,140.
 
 ## Output common mode
 
