@@ -1047,3 +1047,9 @@ landed tt sweep (run beside six other sweeps), device evaluation took 84 s of th
 analysis and reordering 7 s, so a sweep's CPU follows its iterations. Not fixed: why
 continuation cannot take the first two points of a `dc` command, or the step after a failed
 one, when nothing in the circuit has changed.
+
+The .ci/run of commit 7b40911 (fresh clone, empty HOME, 8 cores) took 3,212 s of wall time and
+21,093 CPU s, linearity 13,877 and model 3,534 of them, with no gmin fallback in any sweep
+(sweep_fallbacks and model_sweep_fallbacks 0 in every sample) and every figure as in the run of
+commit 81067fe. CI therefore stays over its 1,800 s and 12,000 CPU s, and signoff/pending says
+so (ci_time).
