@@ -996,7 +996,7 @@ the same bench sources and no load.
 
 | Select lines from | Sweep iterations |
 |---|---|
-| B-sources of the code bits, no driver (a diagnostic only) | 1,811 (7 a code) |
+| B-sources of the code bits, no driver (a diagnostic only; the review of release 0.4 measured 1,556 with B-sources of its own) | 1,811 (7 a code) |
 | one inverter a line, L 1 um, from those B-sources (a diagnostic only) | 3,746 |
 | one inverter a line, L 0.15 um, codes 0 to 63 | 1,985 (909 at L 1 um) |
 | three inverters a line, L 0.15 um | 29,798 |
