@@ -38,11 +38,38 @@ OPTIONS = ".option reltol=1e-6 vntol=1e-9"
 # An event-driven element tied to nothing in the channel. Under the HSPICE compatibility of the
 # sign-off's ngspice init, a DC sweep starts every code from junction initialisation; with any
 # XSPICE event instance in the circuit, ngspice sweeps by continuation instead: Newton from the
-# previous code's solution, and the full operating point from the nodesets only where that fails
-# (codes where three or more bits change, or one bit above bit 0 rises or some fall). Same
-# thresholds within 0.15 uV, about a quarter less CPU (design notes, Linearity sweep cost).
+# previous point's solution, and the full operating point from the nodesets only where that fails.
 CONTINUATION = ["acontinuation continuation_hold continuation_model",
                 ".model continuation_model d_pullup"]
+
+# The sweep reaches each code in two points. On the half step before code n (n - 0.5 on the
+# swept source, which the bench's code sources already read as code n) bench conductances of 1 S
+# hold the summing nodes at the start code's operating point and the outputs on a straight line of
+# 1 mV a code each, so Newton settles the select driver and the array with the loop held still.
+# On code n the holds are exactly zero, current and conductance alike, and the loop settles from
+# there. Only the whole codes are kept. Without the holds, Newton from the previous code failed
+# after 100 iterations wherever the loop followed the select lines through their intermediate
+# values (three or more bits at tt, every fall of bit 0 at ss_cold), and each failure then paid a
+# fresh operating point; with them no code failed in the runs of doc/design_notes.md (Select
+# driver at DC, attempt 4), and the sweep took a third less CPU.
+HOLD_STEP = "(v(k) - floor(v(k)) > 0.25 ? 1 : 0)"
+HOLD_SIEMENS = 1.0
+HOLD_VOLTS_PER_CODE = 1e-3
+
+
+def holds(nodesets):
+    """Bench holds of the half steps, from the start code's loop voltages in the nodesets."""
+    values = dict(re.findall(r"^\.nodeset v\(([^)]+)\)=(\S+)$", "\n".join(nodesets), re.MULTILINE))
+    try:
+        suma, sumb, outp, outn = (float(values[node]) for node in ("xdut.suma", "xdut.sumb", "outp", "outn"))
+    except (KeyError, ValueError):
+        raise SweepError("the nodesets lack the summing nodes or the outputs") from None
+    ramp = f"{HOLD_VOLTS_PER_CODE} * (v(k) - {START_CODE})"
+    return [f"bhold_a xdut.suma 0 i = {HOLD_SIEMENS} * {HOLD_STEP} * (v(xdut.suma) - {suma:.9e})",
+            f"bhold_b xdut.sumb 0 i = {HOLD_SIEMENS} * {HOLD_STEP} * (v(xdut.sumb) - {sumb:.9e})",
+            f"bhold_p outp 0 i = {HOLD_SIEMENS} * {HOLD_STEP} * (v(outp) - ({outp:.9e} + {ramp}))",
+            f"bhold_n outn 0 i = {HOLD_SIEMENS} * {HOLD_STEP} * (v(outn) - ({outn:.9e} - {ramp}))"]
+
 
 PROBES = [
     "@m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]",
@@ -60,7 +87,7 @@ SWEEP_CONTROL = f"""
 save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tail) v(xdut.xcore.vbp)
 + v(xdut.xcore.vdda) v(xdut.xcore.xota.fold_p) v(xdut.xcore.xota.fold_n) v(xdut.xcore.ib_p)
 + v(xdut.xcore.ib_pc) v(xdut.xcore.xcmfb.mirror) v(xdut.xcore.vcm) {' '.join(PROBES)}
-dc vcode 0 255 1
+dc vcode 0 255 {{step}}
 rusage totiter
 let vth = v(outp) - v(outn)
 let tail_vdsat = {PROBES[0]}
@@ -119,14 +146,37 @@ def newton_iterations(text):
     return int(counts[0])
 
 
+def whole_codes(path):
+    """Keep the whole codes of a half-step sweep, and refuse a sweep that lacks one."""
+    lines = path.read_text().split("\n")
+    if not lines[0].split() or lines[0].split()[0] != "v-sweep":
+        raise SweepError(f"{path}: no v-sweep column")
+    kept = [lines[0]]
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        try:
+            value = float(line.split()[0])
+        except ValueError:
+            raise SweepError(f"{path}: unreadable sweep") from None
+        if abs(value - round(value)) < 1e-6:
+            kept.append(line)
+    codes = [round(float(line.split()[0])) for line in kept[1:]]
+    if codes != list(range(256)):
+        raise SweepError(f"{path}: the whole codes of the sweep are not 0 to 255 once each")
+    path.write_text("\n".join(kept) + "\n")
+
+
 def sweep(folder, name, nodesets, continuation=True):
-    """256-code sweep, by continuation unless told otherwise; returns its CPU seconds, how many
-    codes fell back to gmin stepping and its Newton iterations."""
+    """256-code sweep, by continuation with held half steps unless told otherwise; returns its CPU
+    seconds, how many points fell back to gmin stepping and its Newton iterations."""
     data = f"{name}.dat"
-    write_deck(folder / f"{name}.sp", f"linearity: 256-code sweep ({name})",
-               (CONTINUATION if continuation else []) + nodesets,
-               SWEEP_CONTROL.format(data=data))
+    extra = (CONTINUATION + holds(nodesets)) if continuation else []
+    write_deck(folder / f"{name}.sp", f"linearity: 256-code sweep ({name})", extra + nodesets,
+               SWEEP_CONTROL.format(data=data, step=0.5 if continuation else 1))
     text, cpu = simulate(folder / f"{name}.sp")
+    if continuation and (folder / data).is_file():
+        whole_codes(folder / data)
     return cpu, text.count("Starting dynamic gmin stepping"), newton_iterations(text)
 
 

@@ -27,7 +27,7 @@ def test_count_is_read(count):
 
 def test_sweep_deck_asks_for_the_count():
     control = linearity_bench.SWEEP_CONTROL
-    assert control.index("dc vcode 0 255 1") < control.index("rusage totiter")
+    assert control.index("dc vcode 0 255 {step}") < control.index("rusage totiter")
 
 
 @pytest.mark.parametrize("text", [
@@ -40,3 +40,46 @@ def test_sweep_deck_asks_for_the_count():
 def test_missing_doubled_or_garbled_count_fails(text):
     with pytest.raises(SweepError):
         linearity_bench.newton_iterations(text)
+
+
+def half_step_sweep(path, points):
+    lines = [" v-sweep           vth"]
+    lines += [f" {point:.6e}  {point * 2e-3:.6e}" for point in points]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_half_steps_are_dropped(tmp_path):
+    path = tmp_path / "sweep.dat"
+    half_step_sweep(path, [step / 2 for step in range(511)])
+    linearity_bench.whole_codes(path)
+    rows = path.read_text().split("\n")[1:-1]
+    assert [round(float(row.split()[0])) for row in rows] == list(range(256))
+
+
+@pytest.mark.parametrize("points", [
+    [step / 2 for step in range(509)],
+    [step / 2 for step in range(511) if step != 200],
+    [step / 2 for step in range(511)] + [255.0],
+])
+def test_sweep_lacking_or_doubling_a_code_fails(tmp_path, points):
+    path = tmp_path / "sweep.dat"
+    half_step_sweep(path, points)
+    with pytest.raises(SweepError):
+        linearity_bench.whole_codes(path)
+
+
+NODESETS = [".nodeset v(outp)=7.7e-01", ".nodeset v(outn)=7.6e-01", ".nodeset v(xdut.suma)=9.08e-01",
+            ".nodeset v(xdut.sumb)=9.08e-01", ".nodeset v(xdut.xcore.cmfb)=5.7e-01"]
+
+
+def test_holds_act_on_half_steps_only():
+    lines = linearity_bench.holds(NODESETS)
+    assert len(lines) == 4
+    for line in lines:
+        assert linearity_bench.HOLD_STEP in line
+    assert "9.080000000e-01" in lines[0] and "7.700000000e-01" in lines[2]
+
+
+def test_holds_need_the_loop_voltages():
+    with pytest.raises(SweepError):
+        linearity_bench.holds(NODESETS[1:])

@@ -121,7 +121,7 @@ outputs), feeds it through 1 kOhm enable, clamp and code drivers and a 5 uA refe
 
 | Bench | What it prints |
 |---|---|
-| benches/linearity.py | 256-code DC sweep of benches/linearity_circuit.spice by continuation from code to code, with nodesets taken from the corner's own operating point for the codes where continuation fails: span, smallest step, DNL and INL (endpoint fit), offset (codes 127 and 128), array headroom, input-pair room, header drop, folding-source room, output-branch current, lowest PMOS bias gate on vdda, worst output common-mode error, and the sweep's CPU seconds, gmin fallbacks and Newton iterations |
+| benches/linearity.py | 256-code DC sweep of benches/linearity_circuit.spice by continuation from code to code, each code reached through a half step on which bench conductances hold the loop still and which is then dropped, with nodesets taken from the corner's own operating point for any code where continuation fails: span, smallest step, DNL and INL (endpoint fit), offset (codes 127 and 128), array headroom, input-pair room, header drop, folding-source room, output-branch current, lowest PMOS bias gate on vdda, worst output common-mode error, and the sweep's CPU seconds, gmin fallbacks and Newton iterations |
 | benches/loop.sp | differential and common-mode loop gain by Tian's method at codes 0, 128 and 255: phase margins and the loop gain at 10 Hz |
 | benches/wake.sp | wake from sleep at code 255 with thresh_seq acting (Verilator in d_cosim, kit buffers on vccd), timed from sleep falling: settling to within 1 mV, ready time, slack and ready cycles |
 | benches/code_step.sp | the awake channel stepped through codes 127, 128, 127, 63, 64, 63, 0, 255, 0 from the code pins (1 ns edges): each judged step's excursion from its final value and time back within 1 mV, the mid-scale glitch and the longest settling (post script benches/code_step_post.py) |

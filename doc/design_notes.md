@@ -1053,3 +1053,46 @@ The .ci/run of commit 7b40911 (fresh clone, empty HOME, 8 cores) took 3,212 s of
 (sweep_fallbacks and model_sweep_fallbacks 0 in every sample) and every figure as in the run of
 commit 81067fe. CI therefore stays over its 1,800 s and 12,000 CPU s, and signoff/pending says
 so (ci_time).
+
+### Where continuation fails, and attempt 4: the loop held on half steps
+
+What was run: copies of the sweep decks that the .ci/run of commit 7b40911 wrote (tt, ss_cold,
+ff_hot, the 105 C, 1.62 V crossing at ss_cold and mismatch samples 1 at ss_cold, 6 and 15 at tt,
+4 and 14 at ff_hot), edited and run by plain `ngspice -b` outside the repository with the
+sign-off's init, four to six side by side, not committed. CPU figures are ngspice's analysis
+seconds (`rusage all`), which vary by about a tenth with what runs beside them. Per-code counts
+come from sweeps of 1, 2, 3, ... codes in one ngspice session, each count less the one before.
+
+| Finding | Result |
+|---|---|
+| Cost of each code, tt, codes 1 to 24 | 139 and 144 at codes 1 and 2, then 139 at every multiple of 4 and 27 to 36 at every other code: the steps of three or more bits fail |
+| The same, ss_cold, codes 1 to 19 | 143 at every even code (every fall of bit 0) and 18 or 19 at every odd code |
+| The same, tt, array and driver alone with the summing nodes and bias held by bench sources | 24 to 37 at every code, no failure, the same as the driver alone: the failures come from the loop, which follows the select lines through their intermediate values while Newton settles the driver |
+| A step of the code that a MOSFET sees, in a lone inverter driven from a bench source | 9 iterations at the step and 8 at each of the next three codes although nothing changes there, against 2 at a settled code; the three follow the step for any device model (kit BSIM4, a level 1 MOSFET), with or without the event element, and their count is ngspice's `maxord` plus one (2, 3 or 7 codes for 1, 2 or 6), so they come from the older state vectors that ngspice rotates from code to code; a diode shows none |
+| A slice of thresh_driver toggling alone | 28.6 a code as landed, 12.0 with the sense removed or with the output PMOS gate pulled down through the other line, and 14.6 to 16.3 with the sense buffered and passed by a transmission gate; a NAND2 costs 12.3 where its lower input toggles and 8.0 where its upper one does |
+| The transmission gate of the a request replaced by a wire (a diagnostic only) | ss_cold: the falls of bit 0 converge (22 to 34) and only the steps of three bits fail; tt and ff_hot: 23,493 and 22,674 for the whole sweep, against 13,869 and 15,909 |
+| Every code from its own operating point (no event element), or the sweep nested as 256 / n groups of n codes (a fresh operating point at each group's first code) | n = 1: 9,400 to 11,000 iterations on every case, but 268 CPU s at tt against 194 for the landed sweep, because each iteration from the nodesets costs about 27 ms against 11 for one from the previous code; n = 2 and n = 4: 9,075 to 20,681 iterations and 164 to 304 CPU s, no better on the whole |
+| KLU in place of Sparse, codes 0 to 31 at tt | 20 codes fell back to gmin stepping (5,627 iterations against 1,967) |
+
+Attempt 4, kept: the sweep reaches code n through a half step, n - 0.5 on the swept source, which
+the bench's code sources already read as code n. On the half step four bench conductances of 1 S
+hold the summing nodes at the start code's operating point and the outputs on a straight line of
+1 mV a code, so Newton settles the driver and the array with the loop still; on code n each hold
+is zero, current and conductance alike, and only the whole codes are kept (benches/linearity.py,
+holds and whole_codes).
+
+| Case | Iterations, landed | Iterations, held half steps | CPU s, landed (the .ci/run of 7b40911) | CPU s, held half steps |
+|---|---|---|---|---|
+| tt | 13,869 | 15,684 | 165 | 162 |
+| ss_cold | 18,460 | 10,347 | 227 | 115 |
+| ff_hot | 15,909 | 14,411 | 187 | 152 |
+| ss_cold, sample 1 | 20,794 | 12,171 | 246 | 137 |
+| tt, sample 15 | 24,411 | 18,296 | 254 | 205 |
+| ff_hot, sample 14 | 28,922 | 15,783 | 318 | 168 |
+
+No code failed and none fell back to gmin stepping; each code costs about 30 iterations on its
+half step and 16 to 27 on the code, where the driver's devices still carry the step in their
+older state vectors. The whole codes agree with the landed sweep within 0.18 uV in all six
+cases. The tt figure of sweep_iterations rises, because the half steps count too, while the CPU
+falls by a third over the six; sweep_iterations therefore stays in signoff/pending, and CPU, not
+iterations, is the measure of cost from here on. `maxord=1` moved these by under a tenth.
