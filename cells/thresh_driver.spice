@@ -53,14 +53,14 @@ xinvert_p want_b code_low vdd vdd sky130_fd_pr__pfet_01v8 w={2*wmid} l=0.15 ad={
 xinvert_n want_b code_low vss vss sky130_fd_pr__nfet_01v8 w={wmid} l=0.15 ad={0.29*wmid} as={0.29*wmid} pd={0.58+2*wmid} ps={0.58+2*wmid}
 
 * drive each line, pull-up held until the other line is low
-xline_a vdd vss enable want_a sela selb thresh_driver_line wdrive_n={wdrive_n} wout_n={wout_n} wout_p={wout_p} wpre_n={wpre_n} wpre_p={wpre_p} wsense={wsense}
-xline_b vdd vss enable want_b selb sela thresh_driver_line wdrive_n={wdrive_n} wout_n={wout_n} wout_p={wout_p} wpre_n={wpre_n} wpre_p={wpre_p} wsense={wsense}
+xline_a vdd vss enable want_a want_b sela selb thresh_driver_line wdrive_n={wdrive_n} wout_n={wout_n} wout_p={wout_p} wpre_n={wpre_n} wpre_p={wpre_p} wsense={wsense}
+xline_b vdd vss enable want_b want_a selb sela thresh_driver_line wdrive_n={wdrive_n} wout_n={wout_n} wout_p={wout_p} wpre_n={wpre_n} wpre_p={wpre_p} wsense={wsense}
 .ends thresh_driver_slice
 
 * one select line
 * The output PMOS turns on only once the other line of the bit has fallen past the sense gate, so
 * both steering switches conduct while the current moves across.
-.subckt thresh_driver_line vdd vss enable want line other wdrive_n=1 wout_n=1 wout_p=1 wpre_n=1 wpre_p=1 wsense=1
+.subckt thresh_driver_line vdd vss enable want partner line other wdrive_n=1 wout_n=1 wout_p=1 wpre_n=1 wpre_p=1 wsense=1
 
 * sense the other line low
 xsense_pl other_low other vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wsense} l=0.15 ad={0.29*wsense} as={0.29*wsense} pd={0.58+2*wsense} ps={0.58+2*wsense} $ off in sleep
@@ -69,10 +69,18 @@ xsense_nl other_low other sense_stack vss sky130_fd_pr__nfet_01v8 w={4*wsense} l
 xsense_ne sense_stack enable vss vss sky130_fd_pr__nfet_01v8 w={4*wsense} l=0.15 ad={0.6*wsense} as={1.16*wsense} pd={0.3+4*wsense} ps={0.58+8*wsense}
 
 * output PMOS gate, off at once and on after the sense
+* While want is low its PMOS holds the gate high. Once want is high, a transmission gate (its PMOS
+* driven by the partner's want, the inverse of want while awake) passes the sense, buffered, so
+* the gate falls only after the other line has fallen past the sense gate. In sleep both wants
+* are high and the buffered sense is low, so the gate is low and the line is held high. No input
+* of a series stack changes at a code step, which is what lets a DC sweep settle the slice in
+* about half the Newton iterations of a NAND of want and the sense (doc/design_notes.md, Select
+* driver at DC).
+xhigh_p other_high other_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w={2*wpre_n} l=0.15 ad={0.58*wpre_n} as={0.58*wpre_n} pd={0.58+4*wpre_n} ps={0.58+4*wpre_n} $ off in sleep
+xhigh_n other_high other_low vss vss sky130_fd_pr__nfet_01v8 w={wpre_n} l=0.15 ad={0.29*wpre_n} as={0.29*wpre_n} pd={0.58+2*wpre_n} ps={0.58+2*wpre_n} $ as strong as the stack it replaces
 xgate_pw gate_p want vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wpre_p} l=0.15 ad={0.29*wpre_p} as={0.29*wpre_p} pd={0.58+2*wpre_p} ps={0.58+2*wpre_p} $ off in sleep
-xgate_ps gate_p other_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wpre_p} l=0.15 ad={0.29*wpre_p} as={0.29*wpre_p} pd={0.58+2*wpre_p} ps={0.58+2*wpre_p} $ off in sleep
-xgate_nw gate_p want gate_stack vss sky130_fd_pr__nfet_01v8 w={wpre_n} l=0.15 ad={0.29*wpre_n} as={0.15*wpre_n} pd={0.58+2*wpre_n} ps={0.3+wpre_n}
-xgate_ns gate_stack other_low vss vss sky130_fd_pr__nfet_01v8 w={wpre_n} l=0.15 ad={0.15*wpre_n} as={0.29*wpre_n} pd={0.3+wpre_n} ps={0.58+2*wpre_n}
+xgate_tn gate_p want other_high vss sky130_fd_pr__nfet_01v8 w={wpre_n} l=0.15 ad={0.29*wpre_n} as={0.29*wpre_n} pd={0.58+2*wpre_n} ps={0.58+2*wpre_n} $ passes the falling sense
+xgate_tp gate_p partner other_high vdd sky130_fd_pr__pfet_01v8 w={2*wpre_n} l=0.15 ad={0.58*wpre_n} as={0.58*wpre_n} pd={0.58+4*wpre_n} ps={0.58+4*wpre_n} $ off in sleep with no voltage across it
 
 * output NMOS gate
 xgate_np gate_n want vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wdrive_n} l=0.15 ad={0.29*wdrive_n} as={0.29*wdrive_n} pd={0.58+2*wdrive_n} ps={0.58+2*wdrive_n} $ off in sleep

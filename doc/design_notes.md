@@ -837,7 +837,10 @@ at once, while the PMOS gate turns on only after a sense gate (a NAND with bias_
 bit's other line fall low. A line therefore falls first and its partner rises after it, and both
 steering switches conduct while the unit current moves across. In sleep the sense gates and the
 NOR and NAND are forced by bias_en, so both lines are held high with no pulls, and a floating
-code pin finds no path from vdd to vss.
+code pin finds no path from vdd to vss. Since release 0.4's last change (Select driver at DC,
+attempt 5) the sense reaches the PMOS gate through an inverter and a transmission gate that the
+request opens, in place of a NAND of the request and the sense; the tables below are from the
+NAND, and the figures of the new gate follow them.
 
 The select lines load the driver through their coupling to each other as much as to ground. In
 the thresh_array extraction at commit 3350f0b, sela7 carries 1,902 fF, of which 1,100 fF is to
@@ -1096,3 +1099,37 @@ older state vectors. The whole codes agree with the landed sweep within 0.18 uV 
 cases. The tt figure of sweep_iterations rises, because the half steps count too, while the CPU
 falls by a third over the six; sweep_iterations therefore stays in signoff/pending, and CPU, not
 iterations, is the measure of cost from here on. `maxord=1` moved these by under a tenth.
+
+Attempt 5, kept: the slice's PMOS gate without a series stack whose inputs change together. The
+PMOS gate was a NAND of the request and the sense; both of its stacked NMOS switch at every code
+step, and a slice toggling alone took 28.6 iterations a code. Now the sense (still the NAND with
+bias_en, strong so it trips low) drives an inverter, other_high, and a transmission gate opened by
+the request (its PMOS gate on the partner's request) passes other_high to the PMOS gate, while
+the request's own hvt PMOS holds the gate high otherwise. The logic is the same, the sense still
+sets when the line may rise, and in sleep both requests are high and other_high is low, so both
+lines stay high. A slice toggling alone takes 16.3 iterations a code; in the held half-step sweep
+codes 0 to 31 at tt took 1,022 iterations against 1,859 with a first version of it (an svt
+buffer PMOS, now hvt because it is off in sleep), about the 974 of a driver with no sense at all. Without the held half steps the new slice helps nothing (15,387 to 18,743 iterations at
+the three corners), because the loop's failures remain.
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| linearity sweep, nominal: iterations | 8,652 | 6,667 | 7,730 |
+| linearity sweep, nominal: CPU s | 87.7 | 73.1 | 79.8 |
+| linearity sweep, 105 C and 1.62 V: iterations, CPU s | | 6,527, 74.1 | 6,421, 71.1 |
+
+Timing on the new slice, worst over the corners: driver_skew 0.447 ns at ss_cold (0.46 before),
+driver_overlap 15.7 mV at ss_cold (16.8 before), code_glitch 12.62 mV at ss_cold (12.6 before),
+code_settle 151.2 ns at tt (151 before), idd_sleep 41.18 nA at ff_hot (41.0 before) and
+idd_active 441.86 uA at tt (441.9 before).
+
+The linearity rows are `signoff sim signoff/bei_thresh.toml linearity --samples 0` (five runs side
+by side); the timing rows are `signoff sim signoff/bei_thresh.toml driver code_step supply
+--samples 0` and the wake bench at its corners (wake 1.288 us at ff_hot and 1.118 us for ss at
+105 C, as before), all in this repository's build folder on the uncommitted change. In
+scratch copies of the tt deck run by plain ngspice, the thresholds equal those of the old slice
+within 0.0002 uV at every code. The held half
+steps and the new slice together cut a nominal sweep's CPU to 73 to 88 s from 165 to 227 s, and
+its Newton iterations at tt to 8,652, still over the 3,000 of sweep_iterations: each code costs
+15 to 20 iterations on its half step and 14 to 16 on the code, where the step still sits in the
+devices' older state vectors.
