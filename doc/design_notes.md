@@ -88,6 +88,13 @@ extracted array) gives 0.149 uV at code 184 at tt, nominal, and 0.0995, 0.094 an
 ss_cold, nominal and mismatch samples 1 and 2. The sweep took 13,869 and 18,460 Newton
 iterations (tt and ss_cold, nominal), and the references 103,020 and 128,140.
 
+The same check on the held half-step sweep with the transmission-gate slice (the two signoff sim
+commands of `make sweep-check`, run side by side, commit cc3f4b4, extracted array) gives
+0.0025 uV at tt, nominal, and 0.0026, 0.0023 and 0.0022 uV at ss_cold, nominal and mismatch
+samples 1 and 2, each worst at code 0. The sweeps took 8,652 and 6,667 Newton iterations (tt and
+ss_cold, nominal) and 83 to 121 CPU s, the references 1,205 to 1,673 CPU s with 253 to 256
+codes found by gmin stepping.
+
 ## Output common mode
 
 The CMFB compares the sense node, the mean of the outputs, with vcm, and its sense-side current
@@ -937,6 +944,19 @@ sweep on Sparse 1.3 (its OPTIONS without klu) ran `signoff sim signoff/bei_thres
 Over the nominal sweep and the 19 samples, the two solvers' thresholds differ by at most 0.2 uV.
 So Sparse would cut the linearity sweeps to about a third, but one sample still stepped at most
 codes on both solvers.
+
+### Runs side by side and CPU seconds
+
+The .ci/run of commit cc3f4b4 (fresh clone, empty HOME, 8 cores; the held half-step sweep and
+the transmission-gate slice) took 2,536 s of wall time and 17,986 CPU s, against 3,212 s and
+21,093 CPU s for commit 7b40911. Linearity fell from 13,877 to 9,674 CPU s and model from 3,534
+to 2,317, but benches whose decks did not change cost more: wake 1,168 CPU s (626), driver 754
+(428), code_step 536 (316), supply_step 427 (231), loop 371 (240), model_wake 576 (356) and the
+array bench of thresh_array 1,369 (957). The linearity sweeps of that run took 15 ms a Newton
+iteration on average, against about 10 ms in five sweeps side by side. .ci/run started both
+configurations with `-j 8` each, so up to 16 ngspice runs of about 1 GB each shared 8 cores and
+one 32 MB cache, and a run's CPU seconds grow with what runs beside it. .ci/run therefore now
+gives each block configuration one core and the channel the rest, so at most one run a core.
 
 ### Linearity sweep cost
 
