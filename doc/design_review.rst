@@ -206,10 +206,13 @@ names what now covers it.
      - CI took 4,118 s and 27,984 CPU s on a fresh clone, against 30 minutes and 12,000 CPU s.
        The 80 sweeps of 256 codes that the linearity and model rows ask for made most of it,
        and the tt sweep took 13,869 Newton iterations, against 1,556 with ideal select lines.
-     - Not fixed. Each sweep now prints sweep_iterations, and the design notes (Select driver
-       at DC) record where the iterations go and three attempts at 3,000, none kept. The row
-       sweep_iterations stands in signoff/pending with the landed figure, and CI's wall and
-       CPU seconds stay over their limits.
+     - Partly fixed. Each sweep now prints sweep_iterations, and the design notes (Select driver
+       at DC) record where the iterations go and five attempts. The last two are kept: a half
+       step before each code on which bench conductances hold the loop, so continuation no
+       longer fails, and a select slice whose PMOS gate takes the sense through a transmission
+       gate. The tt sweep takes 8,652 iterations, still over 3,000, so sweep_iterations stays in
+       signoff/pending; the sweeps' CPU fell by about a third in the .ci/run of cc3f4b4, whose
+       wall and CPU seconds (2,536 s, 17,986 CPU s) stay over their limits (ci_time).
      - rows sweep_iterations (tt, nominal), sweep_fallbacks (20 samples, every corner) and
        model_sweep_fallbacks (5 samples, every corner); `make sweep-check` within 1 uV; the
        CPU table that .ci/run prints

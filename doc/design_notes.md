@@ -958,6 +958,27 @@ configurations with `-j 8` each, so up to 16 ngspice runs of about 1 GB each sha
 one 32 MB cache, and a run's CPU seconds grow with what runs beside it. .ci/run therefore now
 gives each block configuration one core and the channel the rest, so at most one run a core.
 
+The .ci/run of commit 9bd2874 (fresh clone, empty HOME, 8 cores, the channel on 7 cores and
+thresh_array on 1) took 2,077 s of wall time and 13,862 CPU s: linearity 7,491, model 1,955,
+thresh_array's array bench 1,016, wake 800, driver 602, model_wake 486, faults 348, code_step
+316, loop 297, supply_step 237. The 63 linearity sweeps of the corners and samples averaged
+11.7 ms a Newton iteration, against 15 ms in the run of cc3f4b4. bei_thresh stayed SIGNOFF OPEN on
+supply_step and sweep_iterations of signoff/pending, faults 3 of 3, thresh_array SIGNOFF PASS, no
+sweep fell back to gmin stepping. CI is still over its 1,800 s and 12,000 CPU s (ci_time).
+Besides the sweeps, each ngspice run of the channel pays for reading its netlist: the tt sweep
+deck with its analysis removed took 8.9 CPU s alone (plain ngspice), against 0.3 s for the
+kit's models with one transistor, so most of it is the 1,750 kit transistor instances; the
+linearity bench's operating-point runs, which do little else, took 978 CPU s over 63 runs.
+
+The mismatch figures of that run moved against the run of 7b40911 while every row stayed met:
+DNL -0.374 LSB at ss_cold sample 2 (-0.334 at sample 7), INL 0.269 LSB at ss_cold sample 20
+(0.245 at sample 12), offset 2.48 mV at 3 sigma at tt (3.08). The nominal thresholds did not
+move. In tt sample 1 (its deck from that run, plain ngspice) the old slice swapped into the same
+netlist gives thresholds 0.37 and 0.53 mV lower at codes 127 and 128, while without mismatch the
+two slices agree within 0.0002 uV at every code. So the slice changed which mismatch numbers the
+samples draw (the kit's mismatch is drawn device by device as ngspice reads the netlist), not the
+channel's response to a given draw.
+
 ### Linearity sweep cost
 
 What was run: copies of the sweep decks of that run's folders (tt, ss_cold, ff_hot and mismatch
