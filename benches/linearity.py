@@ -57,12 +57,24 @@ HOLD_SIEMENS = 1.0
 HOLD_VOLTS_PER_CODE = 1e-3
 
 
+def nodeset_values(nodesets):
+    """Node voltages of nodeset lines, by node name; refuses a line it cannot read."""
+    values = {}
+    for line in nodesets:
+        match = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(\S+)", line.strip())
+        try:
+            values[match[1]] = float(match[2])
+        except (TypeError, ValueError):
+            raise SweepError(f"unreadable nodeset {line!r}") from None
+    return values
+
+
 def holds(nodesets):
     """Bench holds of the half steps, from the start code's loop voltages in the nodesets."""
-    values = dict(re.findall(r"^\.nodeset v\(([^)]+)\)=(\S+)$", "\n".join(nodesets), re.MULTILINE))
+    values = nodeset_values(nodesets)
     try:
-        suma, sumb, outp, outn = (float(values[node]) for node in ("xdut.suma", "xdut.sumb", "outp", "outn"))
-    except (KeyError, ValueError):
+        suma, sumb, outp, outn = (values[node] for node in ("xdut.suma", "xdut.sumb", "outp", "outn"))
+    except KeyError:
         raise SweepError("the nodesets lack the summing nodes or the outputs") from None
     ramp = f"{HOLD_VOLTS_PER_CODE} * (v(k) - {START_CODE})"
     return [f"bhold_a xdut.suma 0 i = {HOLD_SIEMENS} * {HOLD_STEP} * (v(xdut.suma) - {suma:.9e})",

@@ -103,12 +103,7 @@ def block_deck(folder, nodesets, transfer=True):
     the small-signal settling, if asked for, then the group steps with the summing nodes and
     outputs held. Returns the deck's CPU seconds."""
     root = Path.cwd()
-    held = {}
-    for line in nodesets:
-        match = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(\S+)", line.strip())
-        if not match:
-            raise SweepError(f"unreadable nodeset {line!r}")
-        held[match[1]] = float(match[2])
+    held = linearity.nodeset_values(nodesets)
     try:
         hold = HOLD.format(a=held["xdut.suma"], b=held["xdut.sumb"], p=held["outp"], n=held["outn"])
     except KeyError as missing:

@@ -72,7 +72,7 @@ NODESETS = [".nodeset v(outp)=7.7e-01", ".nodeset v(outn)=7.6e-01", ".nodeset v(
             ".nodeset v(xdut.sumb)=9.08e-01", ".nodeset v(xdut.xcore.cmfb)=5.7e-01"]
 
 
-def test_holds_act_on_half_steps_only():
+def test_holds_carry_the_half_step_switch():
     lines = linearity_bench.holds(NODESETS)
     assert len(lines) == 4
     for line in lines:
@@ -83,3 +83,8 @@ def test_holds_act_on_half_steps_only():
 def test_holds_need_the_loop_voltages():
     with pytest.raises(SweepError):
         linearity_bench.holds(NODESETS[1:])
+
+
+def test_unreadable_nodeset_fails():
+    with pytest.raises(SweepError):
+        linearity_bench.holds(NODESETS + [".nodeset v(outp)=high"])
