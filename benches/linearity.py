@@ -56,6 +56,81 @@ HOLD_STEP = "(v(k) - floor(v(k)) > 0.25 ? 1 : 0)"
 HOLD_SIEMENS = 1.0
 HOLD_VOLTS_PER_CODE = 1e-3
 
+# On the same half step the holds also set every node of the select driver's eight slices to the
+# level that code n gives it with the channel awake, so Newton does not resolve the driver's logic
+# and its sense loop from the previous code's state: "b" is the slice's code bit, "nb" its
+# complement, 1 the supply and 0 ground. On code n these holds are zero too, and the driver
+# settles itself from there. With them the tt sweep took 4,470 Newton iterations against 8,652,
+# with the same thresholds within 0.003 uV at every code (doc/design_notes.md, Select driver at
+# DC, attempt 6). driver_levels checks each level against the driver's own solution at the whole
+# codes, so a driver whose logic changed is refused rather than held against itself.
+DRIVER = "xdut.xcore.xdriver"
+SLICE_LEVELS = {
+    "nor_stack": 1, "code_low": "nb", "code_nand": "nb", "nand_stack": 0, "want_a": "nb", "want_b": "b",
+    "xline_a.other_low": "nb", "xline_a.sense_stack": 0, "xline_a.other_high": "b",
+    "xline_a.gate_p": "b", "xline_a.gate_n": "b",
+    "xline_b.other_low": "b", "xline_b.sense_stack": 0, "xline_b.other_high": "nb",
+    "xline_b.gate_p": "nb", "xline_b.gate_n": "nb",
+}
+SELECT_LEVELS = {"xdut.xcore.sela{bit}": "nb", "xdut.xcore.selb{bit}": "b"}
+BITS = 8
+# largest distance of a driver node from its level at a whole code; the nodes drive gates and
+# leakage alone, so they sit within microvolts of the rails
+DRIVER_LEVEL_LIMIT_MV = 10.0
+
+
+def code_bit(bit):
+    """Bit of the code that benches/code_pins.spice gives the level on k, as an expression."""
+    return (f"(floor((v(k) + 0.5) / {2 ** bit}) - 2 * floor((v(k) + 0.5) / {2 ** (bit + 1)}))")
+
+
+def driver_nodes():
+    """Every held driver node with its level, as (node, bit, level)."""
+    nodes = []
+    for bit in range(BITS):
+        nodes += [(f"{DRIVER}.xbit{bit}.{node}", bit, level) for node, level in SLICE_LEVELS.items()]
+        nodes += [(node.format(bit=bit), bit, level) for node, level in SELECT_LEVELS.items()]
+    return nodes
+
+
+def level_expression(bit, level):
+    if level == "b":
+        return code_bit(bit)
+    if level == "nb":
+        return f"(1 - {code_bit(bit)})"
+    if level in (0, 1):
+        return str(level)
+    raise SweepError(f"unknown driver level {level!r}")
+
+
+def driver_holds():
+    """Bench holds of the half steps on the select driver's nodes."""
+    return [f"bhold_d{index} {node} 0 i = {HOLD_SIEMENS} * {HOLD_STEP} * "
+            f"(v({node}) - v(vdd) * {level_expression(bit, level)})"
+            for index, (node, bit, level) in enumerate(driver_nodes())]
+
+
+def driver_levels(path):
+    """Largest distance in mV of a driver node from its level at the whole codes of a sweep."""
+    columns = linearity_post.read_columns(path)
+    sweep = columns.get("v-sweep")
+    if sweep is None or "v(vdd)" not in columns:
+        raise SweepError(f"{path}: no v-sweep or v(vdd) column")
+    whole = np.abs(sweep - np.round(sweep)) < 1e-6
+    codes = np.round(sweep[whole]).astype(int)
+    if list(codes) != list(range(256)):
+        raise SweepError(f"{path}: the whole codes are not 0 to 255 once each")
+    vdd = columns["v(vdd)"][whole]
+    worst = 0.0
+    for node, bit, level in driver_nodes():
+        voltage = columns.get(f"v({node})")
+        if voltage is None:
+            raise SweepError(f"{path}: no column v({node})")
+        bits = (codes >> bit) & 1
+        want = {"b": bits, "nb": 1 - bits, 0: 0 * bits, 1: 1 + 0 * bits}[level] * vdd
+        worst = max(worst, 1e3 * float(np.max(np.abs(voltage[whole] - want))))
+    return worst
+
 
 def nodeset_values(nodesets):
     """Node voltages of nodeset lines, by node name; refuses a line it cannot read."""
@@ -99,7 +174,7 @@ SWEEP_CONTROL = f"""
 save v(k) v(vdd) v(outp) v(outn) v(xdut.suma) v(xdut.sumb) v(xdut.xcore.xota.tail) v(xdut.xcore.vbp)
 + v(xdut.xcore.vdda) v(xdut.xcore.xota.fold_p) v(xdut.xcore.xota.fold_n) v(xdut.xcore.ib_p)
 + v(xdut.xcore.ib_pc) v(xdut.xcore.xcmfb.mirror) v(xdut.xcore.vcm) {' '.join(PROBES)}
-dc vcode 0 255 {{step}}
+{{saves}}dc vcode 0 255 {{step}}
 rusage totiter
 let vth = v(outp) - v(outn)
 let tail_vdsat = {PROBES[0]}
@@ -110,7 +185,7 @@ let branch_n = abs({PROBES[4]})
 set wr_singlescale
 set wr_vecnames
 wrdata {{data}} {COLUMNS}
-"""
+{{levels}}"""
 
 
 
@@ -183,12 +258,22 @@ def sweep(folder, name, nodesets, continuation=True):
     """256-code sweep, by continuation with held half steps unless told otherwise; returns its CPU
     seconds, how many points fell back to gmin stepping and its Newton iterations."""
     data = f"{name}.dat"
-    extra = (CONTINUATION + holds(nodesets)) if continuation else []
+    extra = (CONTINUATION + holds(nodesets) + driver_holds()) if continuation else []
+    nodes = " ".join(f"v({node})" for node, _, _ in driver_nodes())
+    saves = f"save {nodes}\n" if continuation else ""
+    levels = f"wrdata {name}_driver.dat v(vdd) {nodes}\n" if continuation else ""
     write_deck(folder / f"{name}.sp", f"linearity: 256-code sweep ({name})", extra + nodesets,
-               SWEEP_CONTROL.format(data=data, step=0.5 if continuation else 1))
+               SWEEP_CONTROL.format(data=data, step=0.5 if continuation else 1, saves=saves,
+                                    levels=levels))
     text, cpu = simulate(folder / f"{name}.sp")
-    if continuation and (folder / data).is_file():
-        whole_codes(folder / data)
+    if continuation:
+        worst = driver_levels(folder / f"{name}_driver.dat")
+        print(f"{name}: driver nodes within {worst:.3f} mV of their held levels at the whole codes")
+        if worst > DRIVER_LEVEL_LIMIT_MV:
+            raise SweepError(f"a select driver node sits {worst:.1f} mV from the level that the "
+                             f"half-step holds give it, more than {DRIVER_LEVEL_LIMIT_MV} mV")
+        if (folder / data).is_file():
+            whole_codes(folder / data)
     return cpu, text.count("Starting dynamic gmin stepping"), newton_iterations(text)
 
 

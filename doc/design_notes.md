@@ -1174,3 +1174,43 @@ steps and the new slice together cut a nominal sweep's CPU to 73 to 88 s from 16
 its Newton iterations at tt to 8,652, still over the 3,000 of sweep_iterations: each code costs
 15 to 20 iterations on its half step and 14 to 16 on the code, where the step still sits in the
 devices' older state vectors.
+
+### Attempt 6: the select driver held at its levels on the half step
+
+What was run: copies of the tt sweep deck that `signoff sim signoff/bei_thresh.toml linearity
+--corner tt --samples 0` wrote at commit 49775d6, edited and run by plain `ngspice -b` outside the
+repository with the sign-off's init (not committed); per-point counts from sweeps of 1, 2, 3, ...
+points in one session, each count less the one before. Codes 0 to 31 unless a row says otherwise.
+
+| Case | Iterations |
+|---|---|
+| attempt 4 and 5 as landed (loop held on the half step) | 1,017; 14 to 20 at every point |
+| the same, with every node of the eight slices and the sixteen select lines held by 1 S at the level that code n gives it, on the half step only | 555; 11 to 13 on each half step, 5 on each code |
+| those holds on the select lines alone; lines and requests; lines and the output gates; every slice node but the lines | 768; 653; 651; 1,022 |
+| the driver holds at 0.1 S or 10 S; at 0.01 S | 555; 724 |
+| four points a code (three held, the first of them taking the new code) | 716; 7 on the held point that takes the code and 5 on each other point |
+| `maxord=1` | 553 |
+| every hold without targets (suma against sumb, outp against outn on 2 mV a code), no nodesets and no operating point run, the sweep started on a held point at -0.5 | 5,827 for 256 codes, and gmin stepping at the first point and at code 0 |
+| all 256 codes, driver holds | 4,470 against 8,652, 46.6 s of analysis against about 87; whole codes within 0.0024 uV of the landed sweep |
+
+A lone inverter chain driven from a bench source shows where the rest goes: 10 iterations at its
+step and 7 at each of the next three points (two with `maxord=1`) although nothing changes there,
+against 2 at a settled point. So the step is carried by ngspice's older state vectors, as attempt 4
+found, and holding the nodes does not remove it. The held half step still costs 11 to 13, the
+voltage limiting of every device whose gate moves by the supply, and the release on the code 5.
+
+Kept: benches/linearity.py adds these holds (driver_holds), zero on the whole codes like the
+loop's, and reads the driver's own solution at every whole code back against the levels
+(driver_levels); a node more than 10 mV from its level stops the bench, so a change to the
+driver's logic cannot be held against itself unnoticed. At commit 49775d6 plus this change (the
+same `signoff sim` command, tt with its 105 C, 1.62 V crossing beside it): the tt sweep takes
+4,470 iterations and 55.6 CPU s (8,652 and 96.7 before); the driver nodes sat within 0.001 mV of
+their levels. At ss_cold and ff_hot (`--corner ss_cold`, `--corner ff_hot`, `--samples 0`, run
+beside the sweep-check references): 4,364 and 4,740 iterations (6,667 and 7,730 before), the
+crossings 4,067 and 3,396, tt's 3,063 (7,171), no fallback. Every printed figure of the three
+corners equals the same commands' runs on the driver of attempt 5 (tt at 49775d6, ss_cold and
+ff_hot on its uncommitted form) but the CPU seconds, the iteration counts, the sign of a zero
+offset_mv and cm_error_code, whose codes 0 and 255 tie on cm_error_mv to the printed digits.
+`make sweep-check` on the change (its two sims side by side): 0.0025 uV at tt, and 0.0026, 0.0023
+and 0.0024 uV at ss_cold nominal and samples 1 and 2, against the gmin-stepping reference. sweep_iterations
+stays over its 3,000 at tt and in signoff/pending.
