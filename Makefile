@@ -34,7 +34,7 @@ cells/thresh_array.spice: thresh/array_map.py thresh/array_netlist.py | venv
 # array layout from the same map as its netlist
 layout: build/gds/thresh_array.gds
 
-build/gds/thresh_array.gds: layout/thresh_array.py thresh/array_map.py | venv
+build/gds/thresh_array.gds: layout/thresh_array.py layout/kit.py thresh/array_map.py | venv
 	$(PYTHON) -m layout.thresh_array --out $@
 
 # doc/thresh_array_layout.png, written by: make layout-picture (KLayout's Python module)
