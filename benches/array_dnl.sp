@@ -4,6 +4,7 @@ array: thresh_array DNL from its eight group currents
 .include $ROOT/cells/thresh_ota.spice
 .include $ROOT/cells/thresh_cmfb.spice
 .include $ROOT/cells/thresh_clamp.spice
+.include $ROOT/cells/thresh_feedback.spice
 .include $ROOT/cells/thresh_channel.spice
 
 * supply, reference and enables

@@ -8,18 +8,6 @@ xcore vdd vss iref bias_en clamp code0 code1 code2 code3 code4 code5 code6 code7
 xfeedback suma sumb outp outn vss thresh_feedback
 .ends thresh_channel
 
-* feedback pair
-.subckt thresh_feedback suma sumb outp outn vss
-* Rf w 2.85 um keeps the pair's mismatch under 0.3 mV of offset
-* l 95.2 um centres the span at tt (509.3 mV, linearity, tt, schematic): l 98.8 um gave 530.0 mV
-* with the resized OTA and 511.4 mV before it (linearity, tt, schematic)
-xrfa suma outn vss sky130_fd_pr__res_high_po w=2.85 l=95.2
-xrfb sumb outp vss sky130_fd_pr__res_high_po w=2.85 l=95.2
-* Cf near the summing-node capacitance for about 60 degrees of margin
-xcfa suma outn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcfb sumb outp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-.ends thresh_feedback
-
 * blocks between the pins and the feedback pair
 * drivep and driven are the OTA's own outputs, a separate pair of pins so that a bench can
 * open every loop of the channel, the differential one through Rf and the common-mode one
