@@ -1214,3 +1214,14 @@ offset_mv and cm_error_code, whose codes 0 and 255 tie on cm_error_mv to the pri
 `make sweep-check` on the change (its two sims side by side): 0.0025 uV at tt, and 0.0026, 0.0023
 and 0.0024 uV at ss_cold nominal and samples 1 and 2, against the gmin-stepping reference. sweep_iterations
 stays over its 3,000 at tt and in signoff/pending.
+
+The .ci/run of commit c8c9bea (fresh clone, empty HOME, 8 cores, the channel on 7 cores and
+thresh_array on 1), which holds attempt 6 and the feedback pair moved into its own cell file,
+took 1,505 s of wall time and 9,962 CPU s: linearity 4,229 (7,491 in the run of 9bd2874), model
+1,367 (1,955), thresh_array's array bench 900, wake 819, driver 537, model_wake 467, faults 372,
+code_step 375, loop 308, supply_step 306. No sweep fell back to gmin stepping, bei_thresh stayed
+SIGNOFF OPEN on supply_step and sweep_iterations of signoff/pending, faults 3 of 3, and
+thresh_array SIGNOFF PASS. Every figure of the results table equals the run of 9bd2874 but
+sweep_iterations (4,470), so the move of the feedback pair changed no row. CI is within its
+1,800 s and 12,000 CPU s. The first 300 s of the run go to installing, tests and building the
+model and the sequencer's co-simulation before any signoff run starts.
