@@ -1223,5 +1223,6 @@ code_step 375, loop 308, supply_step 306. No sweep fell back to gmin stepping, b
 SIGNOFF OPEN on supply_step and sweep_iterations of signoff/pending, faults 3 of 3, and
 thresh_array SIGNOFF PASS. Every figure of the results table equals the run of 9bd2874 but
 sweep_iterations (4,470), so the move of the feedback pair changed no row. CI is within its
-1,800 s and 12,000 CPU s. The first 300 s of the run go to installing, tests and building the
-model and the sequencer's co-simulation before any signoff run starts.
+1,800 s and 12,000 CPU s. In a clone whose pip cache was already filled, installing the venv,
+the tests, the model and the sequencer's co-simulation took 22 s together; how long they took in
+that run, with an empty HOME, was not measured.
