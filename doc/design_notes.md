@@ -1226,3 +1226,8 @@ sweep_iterations (4,470), so the move of the feedback pair changed no row. CI is
 1,800 s and 12,000 CPU s. In a clone whose pip cache was already filled, installing the venv,
 the tests, the model and the sequencer's co-simulation took 22 s together; how long they took in
 that run, with an empty HOME, was not measured.
+
+A second .ci/run, of commit c18dbf0 (a fresh clone in an empty folder with a copy of ../shared
+beside it, empty HOME, 8 cores), took 1,673 s and 10,926 CPU s (linearity 4,566, model 1,476)
+with a results table equal to the run of c8c9bea in every figure, so CPU seconds vary by about a
+tenth from run to run on this machine.
