@@ -236,3 +236,9 @@ names what now covers it.
        The probed units explain a third of the bump's 23 fC, and the rest comes from units of
        bits 1 to 6 that the run did not probe (design notes, Code step at mid-scale).
      - design notes; code_glitch and code_settle at every corner
+   * - E4
+     - minor
+     - The range and 2 mV step stood without conditions, three corners as the span's bounds,
+       and an R-tracking reference as leaving a few percent.
+     - Range called nominal, and Span and the reference restated.
+     - the datasheet and README

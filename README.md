@@ -1,13 +1,14 @@
 # bei-thresh
 
-bei-thresh is an 8-bit differential threshold DAC for the supply-droop detectors of a
-multi-core processor, built as a hard macro on SKY130. A code k from 0 to 255 sets the
-comparator threshold V(outp) - V(outn) to R Iu (2k - 255) with R Iu = 1 mV, so the range is
--255 to +255 mV in 2 mV steps. A shared 16 x 16 array of cascoded PMOS unit sources (255 units
-and one dummy) forms a coarse and a fine 4-bit binary DAC, whose complementary currents are
-steered into a fully differential folded-cascode OTA wired as a transimpedance stage with
-res_high_po feedback. A continuous-time resistive-sense CMFB sets the output common mode to
-0.43 vdd. The channel sleeps behind a vdda header with its outputs clamped.
+bei-thresh is an 8-bit differential threshold DAC for the supply-droop detectors of a multi-core
+processor, built as a hard macro on SKY130. A code k from 0 to 255 sets the comparator threshold
+V(outp) - V(outn) to R Iu (2k - 255). With 5 uA into iref at tt, R Iu is 1 mV, so the nominal
+range is -255 to +255 mV in 2 mV steps, and the step moves with process and temperature (the
+datasheet, Span and the reference). A shared 16 x 16 array of cascoded PMOS unit sources (255
+units and one dummy) forms a coarse and a fine 4-bit binary DAC, whose complementary currents
+are steered into a fully differential folded-cascode OTA wired as a transimpedance stage with
+res_high_po feedback. A continuous-time resistive-sense CMFB sets the output common mode to 0.43
+vdd. The channel sleeps behind a vdda header with its outputs clamped.
 
 ```
  iref ──► thresh_bias ──vbp,vbpc──────────┐

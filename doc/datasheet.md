@@ -2,8 +2,10 @@
 
 bei-thresh is an 8-bit differential threshold DAC, built as a hard macro on SKY130 for the
 supply-droop detectors of a multi-core processor. It sets the threshold of one comparator,
-V(outp) - V(outn), from -255 to +255 mV in 2 mV steps, with no trim. It sleeps while its core is
-power-gated and hands back a settled threshold, with ready raised, within 2 us of wake.
+V(outp) - V(outn), with no trim. The range is nominally -255 to +255 mV in 2 mV steps (tt, iref
+5 uA), and the step moves with process and temperature (Span and the reference, under Using the
+macro). It sleeps while its core is power-gated and hands back a settled threshold, with ready
+raised, within 2 us of wake.
 
 The threshold is
 
@@ -88,15 +90,28 @@ simulated.
 while the channel sleeps, and it must be on by the time bias_en rises (edge 3). The benches feed
 it through 20 MOhm of output resistance.
 
-**Span and the reference.** The span follows iref times the sheet resistance of res_high_po,
-because the unit current is a copy of iref and R is a res_high_po resistor. On top of that, the
-OTA must carry the feedback current at its own outputs, which costs a gain of about 1/(gm R).
-With a fixed bench iref the nominal span runs from 477.8 mV at ff_hot through 508.1 mV at tt to
-524.0 mV at ss_cold (linearity, nominal, extracted array, the .ci/run named under Results); an
-earlier run on the schematic array with a longer Rf gave 499 to 546 mV. You cancel the larger, resistive part by deriving iref as a voltage over a res_high_po
-resistor matched to R (for example a bandgap voltage over a resistor of the same width), so that
-the span becomes the voltage times a resistor ratio times the array's mirror ratio. The 1/(gm R)
-term, a few percent that moves with gm over process and temperature, remains.
+**Span and the reference.** The span is iref times the array's mirror ratio (the array current
+over iref, from the vbp diode to the unit sources) times R, less a loss of about 1/(gm R). The
+loss arises because the OTA must carry the feedback current at its own outputs, and it is about
+8 % at tt (ota_tb, tt, schematic, in the design notes under Failures met). R is a res_high_po
+resistor, whose sheet resistance rises with temperature, while the mirror ratio and gm move with
+the transistor corner. With a fixed 5 uA into iref the nominal span is 508.1 mV at tt, 524.0 mV
+at ss_cold and 477.8 mV at ff_hot (linearity, nominal, extracted array, the .ci/run named under
+Results).
+
+These three corners do not bound the span. ss_cold pairs slow transistors with -40 C and ff_hot
+pairs fast transistors with 105 C, so there the effects of process and temperature partly
+cancel. Inside the operating conditions the span falls below the ff_hot figure with fast
+transistors at -40 C and rises above the ss_cold figure with slow transistors at 105 C, because
+the resistor's sheet resistance rises with temperature. transfer_typ holds the span at tt alone,
+and no span at those crossings is given here. Allow for this when you set a droop threshold in
+volts.
+
+You can derive iref as a voltage over a res_high_po resistor matched to R (for example a bandgap
+voltage over a resistor of R's width). Such a reference cancels R's share of the span and most of
+the span's drift with temperature. It does not narrow the spread over process, because the
+mirror ratio moves with the transistor corner opposite to R, and the 1/(gm R) loss moves with gm
+as well. The benches feed a fixed 5 uA, so no such reference has been simulated with the macro.
 
 ## Results
 
