@@ -94,10 +94,9 @@ it through 20 MOhm of output resistance.
 over iref, from the vbp diode to the unit sources) times R, less a loss of about 1/(gm R). The
 loss arises because the OTA must carry the feedback current at its own outputs, and it is about
 8 % at tt (ota_tb, tt, schematic, in the design notes under Failures met). R is a res_high_po
-resistor, whose sheet resistance rises with temperature, while the mirror ratio and gm move with
-the transistor corner. With a fixed 5 uA into iref the nominal span is 508.1 mV at tt, 524.0 mV
-at ss_cold and 477.8 mV at ff_hot (linearity, nominal, extracted array, the .ci/run named under
-Results).
+resistor, and the mirror ratio and gm move with the transistor corner. With a fixed 5 uA into
+iref the nominal span is 508.1 mV at tt, 524.0 mV at ss_cold and 477.8 mV at ff_hot (linearity,
+nominal, extracted array, the .ci/run named under Results).
 
 These three corners do not bound the span. ss_cold pairs slow transistors with -40 C and ff_hot
 pairs fast transistors with 105 C, so there the effects of process and temperature partly
